@@ -1,0 +1,53 @@
+detector start-up: reference current after enable, from cold
+
+.param vdd=3.3 vdd12=1.2
+.include ../build/netlist/wanswitch_analog.spice
+.include sg13g2_stdcell.spice
+
+* supplies ramp from 0 with every node at 0
+v33 vdd33 0 pwl(0 0 1u {vdd})
+v12 vdd12 0 pwl(0 0 1u {vdd12})
+
+* ports
+r_ant ant 0 50
+r_tx tx 0 50
+r_rx rx 0 50
+
+* bias and precharge rise together and the precharge ends 2 us later, as in the wake sequence
+v_bias_en bias_en_a 0 pwl(0 0 4u 0 4.05u {vdd12})
+x_buf_bias bias_en bias_en_a vdd12 0 sg13g2_buf_1
+v_pre pre_a 0 pwl(0 0 4u 0 4.05u {vdd12} 6u {vdd12} 6.05u 0)
+x_buf_pre pre pre_a vdd12 0 sg13g2_buf_1
+v_low low_a 0 0
+x_buf_tx tx_on low_a vdd12 0 sg13g2_buf_1
+x_buf_rx rx_on low_a vdd12 0 sg13g2_buf_1
+c_ready ready 0 10f
+
+xdut ant tx rx tx_on rx_on bias_en pre ready vdd33 vdd12 0 wanswitch_analog
+
+.save v(vdd33) v(xdut.en33) i(v.xdut.xdet.v_ref)
+
+.control
+tran 5n 14u
+
+let half = 0.5 * v(vdd33)[length(v(vdd33)) - 1]
+let t_en = -1
+let i_final = -1
+let t_ref = -1
+meas tran t_en when v(xdut.en33)=$&half rise=1
+meas tran i_final avg i(v.xdut.xdet.v_ref) from=12u to=14u
+if t_en <= 0 or i_final <= 0
+  echo "t_us = -1"
+  quit 1
+end
+* the enable edge couples a short spike into the probe, so the last rising crossing counts
+let i90 = 0.9 * i_final
+meas tran t_ref when i(v.xdut.xdet.v_ref)=$&i90 rise=last
+if t_ref <= t_en
+  echo "t_us = -1"
+  quit 1
+end
+let t_us = (t_ref - t_en) * 1e6
+echo "t_us = $&t_us"
+.endc
+.end
