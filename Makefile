@@ -17,3 +17,80 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(NETLIST) $${HOME:-/tmp}/.xschem
 	$(XSCHEM) -o $(NETLIST) -N $*.spice $<
 	@test -s $@
+
+# the top carries its leaves, so it is stale whenever one of them changes
+$(NETLIST)/$(TOP).spice: $(addprefix xschem/,$(addsuffix .sch,$(CELLS)) $(addsuffix .sym,$(CELLS)))
+
+# detector threshold (20 mismatch samples) and start-up at every corner
+.PHONY: detector
+detector: netlist
+	signoff sim signoff/wanswitch.toml detector startup -j 2
+
+# pytest on the measurement code, then the whole sign-off
+.PHONY: test
+test:
+	.venv/bin/python -m pytest -q tests
+	signoff run signoff/wanswitch.toml
+
+# RF benches by hand, one corner at a time
+CORNER ?= tt
+MODE ?= tx
+VIEW ?= sch
+
+.PHONY: sp p1db ripple
+sp: netlist
+	.venv/bin/python -m wanswitch.spot $(MODE) $(CORNER) $(VIEW)
+
+p1db: netlist
+	@test "$(MODE)" = tx || { echo "the p1db bench drives the TX throw only" >&2; exit 1; }
+	signoff sim signoff/wanswitch.toml p1db --corner $(CORNER)
+
+ripple: netlist
+	signoff sim signoff/wanswitch.toml ripple --corner $(CORNER)
+
+# wake-up from a power-down release, at the corner's own VDD33
+VDD33_tt := 3.3
+VDD33_ss_hot := 3.0
+VDD33_ss_cold := 3.0
+VDD33_ff_hot := 3.6
+VDD33 ?= $(VDD33_$(CORNER))
+
+.PHONY: wake
+wake: netlist cosim
+	signoff sim signoff/wanswitch.toml system --corner $(CORNER) --at vdd=$(VDD33)
+
+# sequencer: directed test, d_cosim library and gate-level netlist
+SEQ_RTL := rtl/seq_clock_gate.sv rtl/seq.sv
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+.PHONY: rtl-test cosim gates build
+rtl-test: $(SEQ_RTL) tb/seq_tb.sv
+	verilator --lint-only -Wall --top-module seq $(SEQ_RTL)
+	verilator --lint-only -Wall --top-module seq_cosim $(SEQ_RTL) rtl/seq_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/seq_tb.vvp $(SEQ_RTL) tb/seq_tb.sv
+	vvp -n build/rtl/seq_tb.vvp | tee build/rtl/seq_tb.log
+	grep -q '^failures = 0$$' build/rtl/seq_tb.log
+
+cosim: build/cosim/seq_cosim.so
+
+# vlnggen names its library after the first .v argument, and a .sv source
+# leaves the name empty
+build/cosim/seq_cosim.so: $(SEQ_RTL) rtl/seq_cosim.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module seq_cosim $(addprefix ../../,$(SEQ_RTL)) ../../rtl/seq_cosim.sv
+	mv build/cosim/.so $@
+
+gates: build/gates/seq_gates.spice
+
+build/gates/seq_gates.spice: $(SEQ_RTL) synth/seq.ys synth/clock_gate_map.v synth/cell_stubs.awk
+	@mkdir -p build/gates
+	ln -sf $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/gates/stdcell.lib
+	awk -f synth/cell_stubs.awk $(STDCELL)/spice/sg13g2_stdcell.spice > build/gates/cells.v
+	TMPDIR=/tmp yosys -q -l build/gates/seq_yosys.log synth/seq.ys
+	sed -E 's/^(X[^ ]+ .*) (sg13g2_[a-z0-9_]+)$$/\1 VDD VSS \2/' build/gates/seq_cells.spice > $@
+	test "$$(grep -c '^X' $@)" -gt 0
+	test "$$(grep -c '^X' $@)" = "$$(grep -c ' VDD VSS sg13g2_' $@)"
+
+build: netlist cosim gates

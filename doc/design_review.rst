@@ -41,7 +41,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - Without a resonating element no series width from 200 to 600 um met both insertion loss and antenna S11 at ss_hot.
      - serious
      - ant_l, a shunt inductor of about 6.5 nH at the antenna node, resonates the junction capacitance and feeds the node its bias. The kit has no inductor model, so a geometry-scaled lumped model is supplied.
-     - sp_tx and sp_rx at every corner, the width sweep and the ant_l sensitivity run in doc/rf_design.rst
+     - sp_tx and sp_rx at every corner, the width sweep and the ant_l sensitivity run in "RF design of the switch core"
      - in progress
    * - R6
      - Free-running sequencer flip-flops at 32 MHz drew about 45 uA against the 30 uA row, and the clock gate alone 0.6 uA in power-down.

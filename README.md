@@ -1,0 +1,81 @@
+# wanswitch
+
+wanswitch is the single-pole double-throw transmit/receive antenna switch of a 2.4 GHz wearable radio on IHP SG13G2, delivered as a hard macro with power-down and a defined wake-up. The antenna port (ANT) is connected either to the power amplifier throw (TX) or to the LNA throw (RX). Every RF port is 50 ohm and DC-blocked inside the macro.
+
+The switch is built from sg13_hv_nmos stacks on the grounded substrate. No negative supply is needed: the RF nodes are biased at VDD33/3, and the gates swing 0 to 3.3 V through large rhigh resistors so that each gate floats at RF. A shunt inductor at the antenna node (ant_l) resonates the junction capacitance of the wide devices and feeds the node its bias. A SystemVerilog sequencer holds both throws off until a ready detector reports that the bias has settled, then applies the requested mode.
+
+```
+                      VDD12           VDD33
+                        |               |
+ PD, MODE  +--------+  tx_on   +-------+   g_tx_se, g_tx_sh   +---------------------------+
+ CLK   --->|  seq   |--------->| lsdrv |--------------------->|          sw_core          |
+ RST_N --->|  (SV)  |  rx_on   +-------+   g_rx_se, g_rx_sh   |                           |
+ READY <---|        |--------->| lsdrv |--------------------->| TX o-||-+-[se]-+-[se]-+-||-o RX
+           |        |  bias_en +-------+   en33, en_b         |         |      |      |    |
+           |        |--------->| lsdrv |-----+                |       [sh]   ANT-+   [sh]  |
+           |        |  pre     +-------+     |                |         |    -||-L    |    |
+           |        |--------->| lsdrv |--+  |                |       Csh     o  ant_l Csh |
+           |        |          +-------+  |  |                |                           |
+           |        |<--- ready ---+      v  v    vb          |  vb feeds to every node   |
+           +--------+          +-------+  +------+----------->|                           |
+                               |  det  |<-| bias |            +---------------------------+
+                               +-------+  +------+
+   vdd12ok senses VDD12 in the VDD33 domain and holds every lsdrv in its safe state
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+The main job builds everything from source and runs the whole sign-off:
+
+    bash .ci/run
+
+The tests alone, once the build exists:
+
+    make test
+
+`make test` runs the pytest suite of the measurement code and then `signoff run signoff/wanswitch.toml`. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make netlist` | exports every xschem cell, one after another, and the top netlist into build/netlist |
+| `make build` | netlists, the d_cosim library of the sequencer and its gate-level netlist |
+| `make sp CORNER=ss_hot MODE=tx VIEW=sch` | runs the .sp bench and prints insertion loss, isolation and S11 at 2.402, 2.441 and 2.480 GHz, tagged with the view |
+| `make p1db MODE=tx CORNER=tt` | steps a 2.441 GHz tone from 0 to +16 dBm in transient and prints the input P1dB |
+| `make ripple CORNER=tt` | puts 20 mV peak at 10 MHz on each supply under a 0 dBm carrier and prints the sidebands |
+| `make wake CORNER=ss_cold` | releases power-down with a 32 MHz bench clock in the system bench and prints the time until insertion loss is within 0.2 dB of its final value |
+| `make detector` | detector threshold over 20 mismatch samples and detector start-up at every corner |
+| `make rtl-test` | lints the sequencer and runs its directed test in Icarus |
+| `make test` | pytest, then the whole sign-off |
+
+`make layout`, `make extract`, `make model` and `make datasheet` do not exist yet, because the parts behind them are not built.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off; only SIGNOFF PASS is signed off |
+| IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT` | device models, symbols, standard cells and Liberty |
+| ngspice 45 with OSDI and XSPICE | every bench, d_cosim for the sequencer |
+| xschem | schematics and netlists |
+| Verilator and Icarus Verilog | the sequencer in d_cosim and its directed test |
+| Yosys | the gate-level sequencer for the current bench |
+| Python 3.11 | measurement code, with the pinned packages of requirements.txt (scikit-rf, spicelib, NumPy, SciPy, pytest) |
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | one schematic and symbol per cell, and the top wanswitch_analog |
+| models/ | the lumped model of the kit's inductor |
+| benches/ | ngspice decks, one per bench, and the sequencer includes |
+| rtl/, tb/, synth/ | the sequencer, its directed test and its synthesis script |
+| wanswitch/ | measurement code (S-parameters, tone fits, P1dB, settling) and the benches' post-processing |
+| tests/ | pytest suite; self-made inputs in tests/cases/ |
+| doc/ | design notes, the design review table and the notes on design failures |
+| signoff/ | sign-off configuration, the locked limits and the list of open items |
