@@ -3,7 +3,10 @@ current: wanswitch supply current in TX and in power-down, gate-level sequencer,
 .include ../build/netlist/wanswitch_analog.spice
 .include seq_gates.inc
 
-.option klu
+* the gate-level sequencer sets the step at every clock edge. reltol=1e-3 halved its time
+* points at tt and moved its supply average by under 1%; trap, because gear at this reltol
+* stopped at the clock buffer with timestep too small
+.option reltol=1e-3 method=trap
 
 * supplies of the IP
 vdd33 vdd33 0 {vdd}

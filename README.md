@@ -25,7 +25,26 @@ The switch is built from sg13_hv_nmos stacks on the grounded substrate. No negat
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/wanswitch.toml` on the circuit of commit beb0ae8, with the schematic netlists and estimated wire loads (no layout is extracted yet). The RF rows ran the .sp, P1dB and ripple benches at all four corners, the system bench ran at every corner with VDD33 at 3.0 and 3.6 V, and the detector threshold ran 20 fixed-seed mismatch samples at tt.
+
+| figure | limit | worst | corner | view |
+|---|---|---|---|---|
+| insertion loss TX to ANT, worst in band | 1.8 dB max | 1.69 dB | ss_hot | schematic |
+| insertion loss ANT to RX, worst in band | 1.8 dB max | 1.69 dB | ss_hot | schematic |
+| isolation to the off throw, worst in band | 25 dB min | 55.9 dB | ss_hot | schematic |
+| antenna S11, worst in band, both modes | -10 dB max | -24.9 dB | ss_cold | schematic |
+| TX input P1dB at 2.441 GHz | +12 dBm min | above +16 dBm (sweep ceiling) | every corner | schematic |
+| ripple sideband, 20 mV at 10 MHz on VDD33 | -60 dBc max | -75.9 dBc | ss_hot | schematic |
+| ripple sideband, 20 mV at 10 MHz on VDD12 | -60 dBc max | -139.6 dBc | ss_hot | schematic |
+| wake-up to loss within 0.2 dB of final | 20 us max | 2.60 us | ss_hot | schematic |
+| whole-circuit function errors | 0 | 0 | every corner, VDD33 3.0 and 3.6 V | schematic |
+| detector threshold, 20 mismatch samples | 80 to 97% | 85.5 to 88.8% | tt | schematic |
+| detector start-up | 5 us max | 0.46 us | ss_hot, VDD33 3.0 V | schematic |
+| total active current | 30 uA max | not measured, see below | tt | schematic |
+| power-down current (stretch) | 100 nA max | not measured, see below | ff_hot | schematic |
+| model agreement, IIP3 (stretch) | 0.2 dB max, +25 dBm min | not built | | model |
+
+The current bench, which runs the synthesised sequencer as kit cells at transistor level, stopped with "timestep too small" at a bench buffer in that run (2.9 us at tt, 1.1 us at ff_hot), so neither current was measured. The open items, with their reasons, are listed in signoff/pending.
 
 ## Set-up
 
