@@ -44,7 +44,7 @@ Every figure below comes from one `signoff run signoff/wanswitch.toml` on the ci
 | power-down current (stretch) | 100 nA max | not measured, see below | ff_hot | schematic |
 | model agreement, IIP3 (stretch) | 0.2 dB max, +25 dBm min | not built | | model |
 
-The current bench, which runs the synthesised sequencer as kit cells at transistor level, stopped with "timestep too small" at a bench buffer in that run (2.9 us at tt, 1.1 us at ff_hot), so neither current was measured. The open items, with their reasons, are listed in signoff/pending.
+The current bench, which runs the synthesised sequencer as kit cells at transistor level, stopped with "timestep too small" on the clock path in that run (2.9 us at tt, 1.1 us at ff_hot), so neither current was measured. The settings tried and where each stopped are in the design-failure note "Current bench run time and convergence". The open items, with their reasons, are listed in signoff/pending.
 
 ## Set-up
 
