@@ -25,7 +25,7 @@ The switch is built from sg13_hv_nmos stacks on the grounded substrate. No negat
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/wanswitch.toml` on the circuit of commit beb0ae8, with the schematic netlists and estimated wire loads (no layout is extracted yet). The RF rows ran the .sp, P1dB and ripple benches at all four corners, the system bench ran at every corner with VDD33 at 3.0 and 3.6 V, and the detector threshold ran 20 fixed-seed mismatch samples at tt.
+Every figure below comes from `bash .ci/run` in a fresh clone of commit 22d7c48 (its `signoff run signoff/wanswitch.toml`), with the schematic netlists and estimated wire loads (no layout is extracted yet). The RF rows ran the .sp, P1dB and ripple benches at all four corners, the system bench ran at every corner with VDD33 at 3.0 and 3.6 V, and the detector threshold ran 20 fixed-seed mismatch samples at tt.
 
 | figure | limit | worst | corner | view |
 |---|---|---|---|---|
