@@ -25,13 +25,15 @@ gear or trap, 1 ns source edges              0.67 and 0.59 us, tt     ``xbclk.ne
 as above, buf_2 and 20 fF on ``clk``         1.12 and 1.39 us, tt     ``clk``, ``xbclk.net1``
 as above, 2 kohm ahead of the clock buffer   0.14 us, tt              ``clk``
 sine clock, sequencer alone                  55 to 135 ns, tt         ``xbclk.net1``
+gear, reltol 1e-3, sequencer alone, 4 us     2.67 us, tt              ``xbrst.net1``
 ============================================ ======================== ============================================
 
 The first row is from ``signoff sim signoff/wanswitch.toml current --corner
 tt``, the second from the whole ``signoff run``, and the others from
 ``ngspice -b`` on the same deck with the kit's tt sections. gear at
 reltol=1e-4 has not stopped this way in any run so far, but no run of the
-whole bench at that setting was let finish. The cause is not found yet. The next step is to bring the
+whole bench at that setting was let finish. The sequencer alone stops in the same way, so the
+analog blocks are not the cause, which is not found yet. The next step is to bring the
 sequencer's own node count and clock load down (one clock buffer ahead of
 the 31 flip-flops on ``gclk``, a binary state register) and to find the
 setting that converges, before the row can be judged.
