@@ -4,8 +4,8 @@ current: wanswitch supply current in TX and in power-down, gate-level sequencer,
 .include seq_gates.inc
 
 * the gate-level sequencer sets the step at every clock edge. reltol=1e-3 halved its time
-* points at tt and moved its supply average by under 1%; trap, because gear at this reltol
-* stopped at the clock buffer with timestep too small
+* points at tt and moved its supply average by under 1%. Neither gear nor trap at this
+* reltol has yet run the bench to its end without timestep too small at a bench buffer
 .option reltol=1e-3 method=trap
 
 * supplies of the IP

@@ -93,6 +93,8 @@ def main(args):
 
     # break before make, everywhere
     both = (gate["tx"] > GATE_ON_V) & (gate["rx"] > GATE_ON_V)
+    if both[0]:
+        judge.error(f"both series stacks on at {t[0] * 1e6:.3f} us")
     for when in edges(t, both.astype(float), np.ones_like(t), True):
         judge.error(f"both series stacks on at {when * 1e6:.3f} us")
 

@@ -33,7 +33,7 @@ Every figure below comes from `bash .ci/run` in a fresh clone of commit 22d7c48 
 | insertion loss ANT to RX, worst in band | 1.8 dB max | 1.69 dB | ss_hot | schematic |
 | isolation to the off throw, worst in band | 25 dB min | 55.9 dB | ss_hot | schematic |
 | antenna S11, worst in band, both modes | -10 dB max | -24.9 dB | ss_cold | schematic |
-| TX input P1dB at 2.441 GHz | +12 dBm min | above +16 dBm (sweep ceiling) | every corner | schematic |
+| TX input P1dB at 2.441 GHz | +12 dBm min | no 1 dB compression up to +16 dBm, the sweep ceiling (printed as 16) | every corner | schematic |
 | ripple sideband, 20 mV at 10 MHz on VDD33 | -60 dBc max | -75.9 dBc | ss_hot | schematic |
 | ripple sideband, 20 mV at 10 MHz on VDD12 | -60 dBc max | -139.6 dBc | ss_hot | schematic |
 | wake-up to loss within 0.2 dB of final | 20 us max | 2.60 us | ss_hot | schematic |
