@@ -14,54 +14,114 @@ C {ipin.sym} -600 210 0 0 {name=p7 lab=g_rx_se}
 C {ipin.sym} -600 240 0 0 {name=p8 lab=g_rx_sh}
 C {iopin.sym} -600 270 0 0 {name=p9 lab=vb}
 C {iopin.sym} -600 300 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=m_tx_se1
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=m_tx_se1[33:0]
 l=0.45u
-w=600u
-ng=4
+w=20u
+ng=1
 m=1
+ad=3.8p pd=20.38u as=3.8p ps=20.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ant_n}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=tx_gse1}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tx_se_mid}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {W 600u ng 4: Ron 5.5 ohm at ss_hot; 150u fingers keep the body resistance low} -60 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=m_tx_se2
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 0 0 0 {name=m_tx_se1e[1:0]
 l=0.45u
-w=600u
-ng=4
+w=20u
+ng=1
 m=1
+ad=3.8p pd=20.38u as=6.8p ps=40.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 140 -30 0 1 {name=l1e sig_type=std_logic lab=ant_n}
+C {lab_pin.sym} 100 0 0 0 {name=l2e sig_type=std_logic lab=tx_gse1}
+C {lab_pin.sym} 140 30 0 1 {name=l3e sig_type=std_logic lab=tx_se_mid}
+C {lab_pin.sym} 140 0 0 1 {name=l4e sig_type=std_logic lab=vss}
+T {36 fingers of 20u, 720u: about 4.6 ohm at ss_hot, strap under 1% of that; outer strips are the end diffusions} -60 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=m_tx_se2[33:0]
+l=0.45u
+w=20u
+ng=1
+m=1
+ad=3.8p pd=20.38u as=3.8p ps=20.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 sig_type=std_logic lab=tx_se_mid}
 C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=tx_gse2}
 C {lab_pin.sym} 20 230 0 1 {name=l7 sig_type=std_logic lab=tx_n}
 C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {W 600u ng 4: Ron 5.5 ohm at ss_hot; 150u fingers keep the body resistance low} -60 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 350 0 0 0 {name=m_tx_sh1
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 200 0 0 {name=m_tx_se2e[1:0]
 l=0.45u
-w=100u
-ng=2
+w=20u
+ng=1
 m=1
+ad=3.8p pd=20.38u as=6.8p ps=40.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 140 170 0 1 {name=l5e sig_type=std_logic lab=tx_se_mid}
+C {lab_pin.sym} 100 200 0 0 {name=l6e sig_type=std_logic lab=tx_gse2}
+C {lab_pin.sym} 140 230 0 1 {name=l7e sig_type=std_logic lab=tx_n}
+C {lab_pin.sym} 140 200 0 1 {name=l8e sig_type=std_logic lab=vss}
+T {36 fingers of 20u, 720u: about 4.6 ohm at ss_hot, strap under 1% of that; outer strips are the end diffusions} -60 245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 350 0 0 0 {name=m_tx_sh1[1:0]
+l=0.45u
+w=20u
+ng=1
+m=1
+ad=3.8p pd=20.38u as=3.8p ps=20.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 370 -30 0 1 {name=l9 sig_type=std_logic lab=tx_n}
 C {lab_pin.sym} 330 0 0 0 {name=l10 sig_type=std_logic lab=tx_gsh1}
 C {lab_pin.sym} 370 30 0 1 {name=l11 sig_type=std_logic lab=tx_sh_mid}
 C {lab_pin.sym} 370 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {W 100u ng 2: isolation over 50 dB, light load when off} 290 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 350 200 0 0 {name=m_tx_sh2
+C {sg13g2_pr/sg13_hv_nmos.sym} 470 0 0 0 {name=m_tx_sh1e[1:0]
 l=0.45u
-w=100u
-ng=2
+w=20u
+ng=1
 m=1
+ad=3.8p pd=20.38u as=6.8p ps=40.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 490 -30 0 1 {name=l9e sig_type=std_logic lab=tx_n}
+C {lab_pin.sym} 450 0 0 0 {name=l10e sig_type=std_logic lab=tx_gsh1}
+C {lab_pin.sym} 490 30 0 1 {name=l11e sig_type=std_logic lab=tx_sh_mid}
+C {lab_pin.sym} 490 0 0 1 {name=l12e sig_type=std_logic lab=vss}
+T {4 fingers of 20u, 80u: isolation near 47 dB, light load when off; outer strips are the end diffusions} 290 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 350 200 0 0 {name=m_tx_sh2[1:0]
+l=0.45u
+w=20u
+ng=1
+m=1
+ad=3.8p pd=20.38u as=3.8p ps=20.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 370 170 0 1 {name=l13 sig_type=std_logic lab=tx_sh_mid}
 C {lab_pin.sym} 330 200 0 0 {name=l14 sig_type=std_logic lab=tx_gsh2}
 C {lab_pin.sym} 370 230 0 1 {name=l15 sig_type=std_logic lab=tx_ret}
 C {lab_pin.sym} 370 200 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {W 100u ng 2: isolation over 50 dB, light load when off} 290 245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 470 200 0 0 {name=m_tx_sh2e[1:0]
+l=0.45u
+w=20u
+ng=1
+m=1
+ad=3.8p pd=20.38u as=6.8p ps=40.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 490 170 0 1 {name=l13e sig_type=std_logic lab=tx_sh_mid}
+C {lab_pin.sym} 450 200 0 0 {name=l14e sig_type=std_logic lab=tx_gsh2}
+C {lab_pin.sym} 490 230 0 1 {name=l15e sig_type=std_logic lab=tx_ret}
+C {lab_pin.sym} 490 200 0 1 {name=l16e sig_type=std_logic lab=vss}
+T {4 fingers of 20u, 80u: isolation near 47 dB, light load when off; outer strips are the end diffusions} 290 245 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 700 0 0 0 {name=r_tx_gse1
 w=0.5e-6
 l=16.8e-6
@@ -200,54 +260,114 @@ spiceprefix=X}
 C {lab_pin.sym} 1050 470 0 0 {name=l39 sig_type=std_logic lab=tx_n}
 C {lab_pin.sym} 1050 530 0 0 {name=l40 sig_type=std_logic lab=tx}
 T {129u square, 25 pF: -j2.6 ohm in band, bottom plate on the port} 990 545 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=m_rx_se1
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=m_rx_se1[33:0]
 l=0.45u
-w=600u
-ng=4
+w=20u
+ng=1
 m=1
+ad=3.8p pd=20.38u as=3.8p ps=20.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l41 sig_type=std_logic lab=ant_n}
 C {lab_pin.sym} 1380 0 0 0 {name=l42 sig_type=std_logic lab=rx_gse1}
 C {lab_pin.sym} 1420 30 0 1 {name=l43 sig_type=std_logic lab=rx_se_mid}
 C {lab_pin.sym} 1420 0 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {W 600u ng 4: Ron 5.5 ohm at ss_hot; 150u fingers keep the body resistance low} 1340 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=m_rx_se2
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 0 0 0 {name=m_rx_se1e[1:0]
 l=0.45u
-w=600u
-ng=4
+w=20u
+ng=1
 m=1
+ad=3.8p pd=20.38u as=6.8p ps=40.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1540 -30 0 1 {name=l41e sig_type=std_logic lab=ant_n}
+C {lab_pin.sym} 1500 0 0 0 {name=l42e sig_type=std_logic lab=rx_gse1}
+C {lab_pin.sym} 1540 30 0 1 {name=l43e sig_type=std_logic lab=rx_se_mid}
+C {lab_pin.sym} 1540 0 0 1 {name=l44e sig_type=std_logic lab=vss}
+T {36 fingers of 20u, 720u: about 4.6 ohm at ss_hot, strap under 1% of that; outer strips are the end diffusions} 1340 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=m_rx_se2[33:0]
+l=0.45u
+w=20u
+ng=1
+m=1
+ad=3.8p pd=20.38u as=3.8p ps=20.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l45 sig_type=std_logic lab=rx_se_mid}
 C {lab_pin.sym} 1380 200 0 0 {name=l46 sig_type=std_logic lab=rx_gse2}
 C {lab_pin.sym} 1420 230 0 1 {name=l47 sig_type=std_logic lab=rx_n}
 C {lab_pin.sym} 1420 200 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {W 600u ng 4: Ron 5.5 ohm at ss_hot; 150u fingers keep the body resistance low} 1340 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1750 0 0 0 {name=m_rx_sh1
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 200 0 0 {name=m_rx_se2e[1:0]
 l=0.45u
-w=100u
-ng=2
+w=20u
+ng=1
 m=1
+ad=3.8p pd=20.38u as=6.8p ps=40.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1540 170 0 1 {name=l45e sig_type=std_logic lab=rx_se_mid}
+C {lab_pin.sym} 1500 200 0 0 {name=l46e sig_type=std_logic lab=rx_gse2}
+C {lab_pin.sym} 1540 230 0 1 {name=l47e sig_type=std_logic lab=rx_n}
+C {lab_pin.sym} 1540 200 0 1 {name=l48e sig_type=std_logic lab=vss}
+T {36 fingers of 20u, 720u: about 4.6 ohm at ss_hot, strap under 1% of that; outer strips are the end diffusions} 1340 245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1750 0 0 0 {name=m_rx_sh1[1:0]
+l=0.45u
+w=20u
+ng=1
+m=1
+ad=3.8p pd=20.38u as=3.8p ps=20.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1770 -30 0 1 {name=l49 sig_type=std_logic lab=rx_n}
 C {lab_pin.sym} 1730 0 0 0 {name=l50 sig_type=std_logic lab=rx_gsh1}
 C {lab_pin.sym} 1770 30 0 1 {name=l51 sig_type=std_logic lab=rx_sh_mid}
 C {lab_pin.sym} 1770 0 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {W 100u ng 2: isolation over 50 dB, light load when off} 1690 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1750 200 0 0 {name=m_rx_sh2
+C {sg13g2_pr/sg13_hv_nmos.sym} 1870 0 0 0 {name=m_rx_sh1e[1:0]
 l=0.45u
-w=100u
-ng=2
+w=20u
+ng=1
 m=1
+ad=3.8p pd=20.38u as=6.8p ps=40.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1890 -30 0 1 {name=l49e sig_type=std_logic lab=rx_n}
+C {lab_pin.sym} 1850 0 0 0 {name=l50e sig_type=std_logic lab=rx_gsh1}
+C {lab_pin.sym} 1890 30 0 1 {name=l51e sig_type=std_logic lab=rx_sh_mid}
+C {lab_pin.sym} 1890 0 0 1 {name=l52e sig_type=std_logic lab=vss}
+T {4 fingers of 20u, 80u: isolation near 47 dB, light load when off; outer strips are the end diffusions} 1690 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1750 200 0 0 {name=m_rx_sh2[1:0]
+l=0.45u
+w=20u
+ng=1
+m=1
+ad=3.8p pd=20.38u as=3.8p ps=20.38u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1770 170 0 1 {name=l53 sig_type=std_logic lab=rx_sh_mid}
 C {lab_pin.sym} 1730 200 0 0 {name=l54 sig_type=std_logic lab=rx_gsh2}
 C {lab_pin.sym} 1770 230 0 1 {name=l55 sig_type=std_logic lab=rx_ret}
 C {lab_pin.sym} 1770 200 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {W 100u ng 2: isolation over 50 dB, light load when off} 1690 245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1870 200 0 0 {name=m_rx_sh2e[1:0]
+l=0.45u
+w=20u
+ng=1
+m=1
+ad=3.8p pd=20.38u as=6.8p ps=40.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1890 170 0 1 {name=l53e sig_type=std_logic lab=rx_sh_mid}
+C {lab_pin.sym} 1850 200 0 0 {name=l54e sig_type=std_logic lab=rx_gsh2}
+C {lab_pin.sym} 1890 230 0 1 {name=l55e sig_type=std_logic lab=rx_ret}
+C {lab_pin.sym} 1890 200 0 1 {name=l56e sig_type=std_logic lab=vss}
+T {4 fingers of 20u, 80u: isolation near 47 dB, light load when off; outer strips are the end diffusions} 1690 245 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 2100 0 0 0 {name=r_rx_gse1
 w=0.5e-6
 l=16.8e-6
