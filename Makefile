@@ -93,4 +93,19 @@ build/gates/seq_gates.spice: $(SEQ_RTL) synth/seq.ys synth/clock_gate_map.v synt
 	test "$$(grep -c '^X' $@)" -gt 0
 	test "$$(grep -c '^X' $@)" = "$$(grep -c ' VDD VSS sg13g2_' $@)"
 
-build: netlist cosim gates
+build: netlist cosim gates layout
+
+# drawn switch core: the GDS stays in build/, the picture in doc/ is committed
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: layout extract
+layout: build/gds/sw_core.gds doc/sw_core_layout.png
+
+build/gds/sw_core.gds: layout/sw_core.py
+	$(KLAYOUT) -rd gds=$@ -r $<
+
+doc/sw_core_layout.png: build/gds/sw_core.gds layout/picture.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/picture.py
+
+extract: build/gds/sw_core.gds $(NETLIST)/sw_core.spice
+	signoff extract signoff/sw_core.toml sw_core

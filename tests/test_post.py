@@ -41,6 +41,24 @@ def test_sp_post_fails_on_a_missing_raw_file(tmp_path):
     assert figures(done.stdout) == {"il_db": "failed", "iso_db": "failed", "s11_db": "failed"}
 
 
+def test_core_post_prints_the_worse_isolation_of_both_modes(tmp_path):
+    frequency = np.linspace(2.400e9, 2.4835e9, 12)
+    rawcases.write_sp(tmp_path / "core_tx.raw", frequency, rawcases.switch_s(frequency, "tx", 1.2, 44.0, -20.0))
+    isolation = np.linspace(43.0, 41.5, frequency.size)
+    rawcases.write_sp(tmp_path / "core_rx.raw", frequency, rawcases.switch_s(frequency, "rx", 1.2, isolation, -20.0))
+    done = post(tmp_path, "core")
+    assert done.returncode == 0, done.stderr
+    assert {name: float(value) for name, value in figures(done.stdout).items()} == {"iso_db": 41.5}
+
+
+def test_core_post_fails_without_the_rx_mode_run(tmp_path):
+    frequency = np.linspace(2.400e9, 2.4835e9, 12)
+    rawcases.write_sp(tmp_path / "core_tx.raw", frequency, rawcases.switch_s(frequency, "tx", 1.2, 44.0, -20.0))
+    done = post(tmp_path, "core")
+    assert done.returncode != 0
+    assert figures(done.stdout) == {"iso_db": "failed"}
+
+
 def test_ripple_post_fails_when_the_floor_is_too_high(tmp_path):
     t = np.arange(0, 500e-9, 10e-12)
     carrier = 0.3 * np.cos(2 * np.pi * 2.441e9 * t)
