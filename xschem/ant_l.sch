@@ -18,7 +18,7 @@ nr_r=3}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=ant_n}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=cold}
 C {lab_pin.sym} 30 30 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {w 14u, 3 turns, d 190u: 3.7 nH, Q 15 at 2.44 GHz, tuned at ss_hot on the extracted core} -60 60 0 0 0.15 0.15 {}
+T {w 14u, 3 turns, d 190u: 3.5 nH, Q 14 at 2.44 GHz, tuned at ss_hot on the extracted core} -60 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=c_cold
 model=cap_cmim
 w=82e-6
