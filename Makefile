@@ -26,10 +26,11 @@ $(NETLIST)/$(TOP).spice: $(addprefix xschem/,$(addsuffix .sch,$(CELLS)) $(addsuf
 detector: netlist
 	signoff sim signoff/wanswitch.toml detector startup -j 2
 
-# pytest on the measurement code, then the whole sign-off
+# pytest on the measurement code, then the whole sign-off of each configuration
 .PHONY: test
 test:
 	.venv/bin/python -m pytest -q tests
+	signoff run signoff/sw_core.toml
 	signoff run signoff/wanswitch.toml
 
 # RF benches by hand, one corner at a time
