@@ -9,8 +9,8 @@ from ..settle import settle_time
 FIGURES = ("errors", "wake_us")
 
 # tones and burst shape of benches/system.sp
-TX_TONE = 2.441e9
-ANT_TONE = 2.400e9
+TX_TONE = 2.400e9
+ANT_TONE = 2.4835e9
 TONE_PEAK = 0.2
 SETTLE_DB = 0.2
 ISOLATED_DB = 20.0
@@ -53,8 +53,8 @@ def bursts(t, run):
         later = stops[stops > first]
         if not later.size:
             break
-        start, stop = t[first] + 4e-9, t[later[0]] - 1e-9
-        if stop - start < 15e-9:
+        start, stop = t[first] + 3e-9, t[later[0]] - 0.5e-9
+        if stop - start < 11e-9:
             raise PostError(f"the burst at {t[first]:.4g} s is too short to fit")
         amplitude = {name: tones.fit(t, values, (TX_TONE, ANT_TONE), start, stop)[1] for name, values in signals.items()}
         for name, tone in (("tx_src", TX_TONE), ("ant_src", ANT_TONE)):
