@@ -5,6 +5,10 @@ wanswitch ripple: TX mode, 0 dBm carrier at 2.441 GHz, 20 mV peak at 10 MHz on e
 .param fcarrier=2.441g fripple=10meg
 .param ripple33=0 ripple12=0
 
+* coarser than the header: the 25 ps step limit sets the step, and the floor run shows the
+* numerical floor
+.option reltol=1e-3
+
 vdd33 vdd33 0 dc {vdd} sin({vdd} {ripple33} {fripple})
 vdd12 vdd12 0 dc {vdd12} sin({vdd12} {ripple12} {fripple})
 
