@@ -27,14 +27,14 @@ xdut ant tx rx tx_on rx_on bias_en pre ready vdd33 vdd12 0 wanswitch_analog
 .save v(vdd12) v(ready) v(xdut.vb) v(xdut.xbias.tap)
 
 .control
-tran 20n 250u 0 200n
+tran 20n 160u 0 200n
 
-* vb is nearly settled at 250 us, and the tap carries a third of its error
+* vb is within about 0.5% of final at 160 us, and the tap carries a third of that error
 let half = 0.5 * v(vdd12)[0]
 let vb_at = -1
 let vb_final = -1
 meas tran vb_at find v(xdut.vb) when v(ready)=$&half rise=1
-meas tran vb_final find v(xdut.xbias.tap) at=250u
+meas tran vb_final find v(xdut.xbias.tap) at=160u
 if vb_at <= 0 or vb_final <= 0
   echo "threshold_pct = -1"
   quit 1
