@@ -5,18 +5,18 @@ wanswitch system bench: both supply ramp orders, wake, TX, RX and power-down wit
 .param vdd=3.3 vdd12=1.2
 .param ftx=2.400g fant=2.4835g atone=0.2
 
-* coarser than the header: the tone bursts and clock edges set the step. trap took 33% fewer
-* time points than gear here and moved the fitted loss by 0.04 dB
-.option reltol=1e-3 method=trap
+* coarser than the header: the tone bursts and clock edges set the step. trap at reltol=3e-3
+* took about half the Newton iterations of gear at 1e-3 and moved the fitted loss by 0.05 dB
+.option reltol=3e-3 method=trap
 
 * supplies: VDD12 first, both down, then VDD33 first
-vdd33 vdd33 0 pwl(0 0 0.3u 0 0.5u {vdd} 0.7u {vdd} 0.9u 0 1.0u 0 1.2u {vdd})
-vdd12 vdd12 0 pwl(0 0 0.2u {vdd12} 0.7u {vdd12} 0.9u 0 1.4u 0 1.6u {vdd12})
+vdd33 vdd33 0 pwl(0 0 0.25u 0 0.4u {vdd} 0.55u {vdd} 0.7u 0 0.8u 0 0.95u {vdd})
+vdd12 vdd12 0 pwl(0 0 0.15u {vdd12} 0.55u {vdd12} 0.7u 0 1.1u 0 1.25u {vdd12})
 
 * control from the radio through kit cells on VDD12
-vrst rst_src 0 pwl(0 0 1.8u 0 1.802u {vdd12})
-vpd pd_src 0 pwl(0 {vdd12} 2.0u {vdd12} 2.002u 0 7.4u 0 7.402u {vdd12})
-vmode mode_src 0 pwl(0 {vdd12} 5.6u {vdd12} 5.602u 0)
+vrst rst_src 0 pwl(0 0 1.35u 0 1.352u {vdd12})
+vpd pd_src 0 pwl(0 {vdd12} 1.5u {vdd12} 1.502u 0 6.4u 0 6.402u {vdd12})
+vmode mode_src 0 pwl(0 {vdd12} 4.85u {vdd12} 4.852u 0)
 vclk clk_src 0 pulse(0 {vdd12} 7.8125n 0.2n 0.2n 15.425n 31.25n)
 xbuf_rst rst_n rst_src vdd12 0 sg13g2_buf_1
 xbuf_pd pd pd_src vdd12 0 sg13g2_buf_1
@@ -28,12 +28,12 @@ xana ant tx rx tx_on rx_on bias_en pre ready_in vdd33 vdd12 0 wanswitch_analog
 xseq clk rst_n pd mode ready_in bias_en pre tx_on rx_on ready vdd12 0 seq_rtl
 cready ready 0 20f
 
-* 15 ns tone bursts every 0.25 us where they are judged: from the end of the precharge
+* 10 ns tone bursts every 0.25 us where they are judged: from the end of the precharge
 * to past READY, after the mode change, and in power-down. The two tones sit 83.5 MHz
-* apart, so 12 ns of flat envelope separates them
-vwake wake 0 pulse(0 1 3.75u 2n 2n 15n 250n 8)
-vchange change 0 pulse(0 1 5.75u 2n 2n 15n 250n 7)
-vdown down 0 pulse(0 1 8.5u 2n 2n 15n 250n 2)
+* apart, so the fit over the last 6.5 ns of each burst spans over half a beat
+vwake wake 0 pulse(0 1 3.25u 2n 2n 10n 250n 7)
+vchange change 0 pulse(0 1 5.0u 2n 2n 10n 250n 6)
+vdown down 0 pulse(0 1 7.25u 2n 2n 10n 250n 2)
 benv env 0 v = v(wake) + v(change) + v(down)
 btx tx_src 0 v = {atone} * v(env) * sin(2 * pi * {ftx} * time)
 bant ant_src 0 v = {atone} * v(env) * sin(2 * pi * {fant} * time)
@@ -46,7 +46,7 @@ rrx rx 0 50
 
 .control
 set filetype=binary
-tran 1n 8.8u 0 10n
+tran 1n 7.55u 0 10n
 write system.raw
 .endc
 .end

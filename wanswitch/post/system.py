@@ -17,7 +17,7 @@ ISOLATED_DB = 20.0
 GATE_ON_V = 0.5
 READY_FALL_S = 20e-9
 READY_RISE_S = 20e-6
-DOWN_S = 1e-6
+DOWN_S = 0.8e-6
 
 
 @dataclass
@@ -54,7 +54,7 @@ def bursts(t, run):
         if not later.size:
             break
         start, stop = t[first] + 3e-9, t[later[0]] - 0.5e-9
-        if stop - start < 11e-9:
+        if stop - start < 6e-9:
             raise PostError(f"the burst at {t[first]:.4g} s is too short to fit")
         amplitude = {name: tones.fit(t, values, (TX_TONE, ANT_TONE), start, stop)[1] for name, values in signals.items()}
         for name, tone in (("tx_src", TX_TONE), ("ant_src", ANT_TONE)):
