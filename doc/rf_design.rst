@@ -6,8 +6,9 @@ with the body at VSS. Every RF node is biased at ``vb`` (VDD33/3) through
 rhigh feeds, and each gate is fed through its own 50 kohm rhigh resistor, so
 that it follows its channel at RF. The antenna inductor (``ant_l``)
 resonates the shunt capacitance of the antenna node and of the on path, and
-feeds the antenna node from a decoupled point at ``vb``. All figures below
-are from the schematic view with the wire loads of ``wanswitch_analog``.
+feeds the antenna node from a decoupled point at ``vb``. The core is drawn
+(see "Drawn switch core"), and every RF row of the specification is judged
+on its extraction.
 
 Devices
 -------
@@ -17,115 +18,128 @@ The two arms are mirror images about ``ant_n``. Sizes are per device.
 ================================= ============================== ============================================
 device                            size                           reason
 ================================= ============================== ============================================
-series stack, 2 per arm           W 600u, L 0.45u, 4 fingers     5.5 ohm each at ss_hot, low body resistance
-shunt stack, 2 per arm            W 100u, L 0.45u, 2 fingers     isolation above 50 dB, light load when off
+series stack, 2 per arm           36 fingers of 20u, L 0.45u     about 4.6 ohm at ss_hot, strap under 1%
+shunt stack, 2 per arm            4 fingers of 20u, L 0.45u      isolation above 40 dB, light load when off
 gate resistor, 1 per device       rhigh 0.5u x 16.8u, 50 kohm    gate floats at RF
 drain-source resistor, 1 per dev. rhigh 0.5u x 16.8u, 50 kohm    off-stack midpoints held at ``vb``
 node feeds (ANT, TX, RX)          rhigh 0.5u x 6.66u, 20 kohm    0.5 us with a 25 pF block
 shunt return feeds                rhigh 0.5u x 6.66u, 20 kohm    bias of the shunt returns
 DC blocks (ANT, TX, RX)           cap_cmim 129u x 129u, 25 pF    -j2.6 ohm in band, bottom plate on the port
 shunt returns                     cap_cmim 82u x 82u, 10 pF      -j6.5 ohm in band
-ant_l inductor                    w 14u, s 2.1u, d 260u, 3 turns 5.15 nH, Q 13.5 at 2.44 GHz
+ant_l inductor                    w 14u, s 2.1u, d 190u, 3 turns 3.5 nH, Q 14 at 2.44 GHz (model)
 ant_l cold-end capacitor          cap_cmim 82u x 82u, 10 pF      AC ground of the cold end
 ant_l cold-end feed               rhigh 0.5u x 6.66u, 20 kohm    bias of the cold end
 ================================= ============================== ============================================
 
-Body resistance
----------------
+Finger form
+-----------
 
-The kit's sg13_hv_nmos model places a body network (``rbulko`` and
-``rwello``, both 0.002 ng/w ohm) between the junctions and the body pin.
-Every junction of the switch therefore reaches VSS through a resistance set
-by the finger width. ``rbulko`` alone is about 200 ohm for a 10 um finger
-and 13 ohm for a 150 um finger. With narrow fingers this turns the junction capacitance into
-a shunt loss that the plan's budget did not hold. The table gives the
-lowest loss that a lossless match can reach (maximum available gain) for one
-series stack of two 500 um devices at ss_hot. A lossless 13 ohm series
-resistor alone would lose 1.06 dB.
+The sg13_hv_nmos model scales its body network and gate resistance with
+the finger count of an instance (RBULK = NF x RBULKO, with rbulko = 0.002
+ng/w), while Magic extracts one device per finger and netgen merges
+parallel devices without comparing ng. The schematic therefore describes
+each device exactly as it is drawn: one single-finger kit instance per
+finger, with the junction areas and perimeters that Magic reports for the
+shared diffusions of a multi-finger PCell.
 
-=========== ============= =====================
-fingers     finger width  loss, matched (dB)
-=========== ============= =====================
-2           250 um        0.93
-5           100 um        1.17
-10          50 um         1.47
-25          20 um         1.96
-50          10 um         2.10
-100         5 um          1.83
-250         2 um          1.34
-500         1 um          1.05
-=========== ============= =====================
+=============== ====== ======== ====== ========
+finger          ad     pd       as     ps
+=============== ====== ======== ====== ========
+interior        3.8p   20.38u   3.8p   20.38u
+outer (two)     3.8p   20.38u   6.8p   40.68u
+=============== ====== ======== ====== ========
 
-Fingers of 150 um were taken as a compromise between this loss and a device
-that can still be folded in layout. The gate of each finger is held through
-50 kohm, so the gate resistance of a long finger does not matter.
+In this form the body network scales with the total width, so the finger
+width hardly moves the loss. With 600 um series devices, shunt devices of
+100 um (80 um with 20 um fingers) and ant_l at d 260u, sp_tx at ss_hot on
+the schematic gave:
+
+============ ============ ======= ======= =======
+finger width fingers      IL dB   iso dB  S11 dB
+============ ============ ======= ======= =======
+10 um        60           1.41    49.4    -24.3
+20 um        30           1.40    48.6    -24.6
+25 um        24           1.41    49.4    -24.4
+50 um        12           1.43    49.6    -23.9
+============ ============ ======= ======= =======
+
+The finger width was then set by the strap resistance. A 20 um strip with
+Metal1 to Metal3 over the half under its bus adds about 1.75 ohm to a
+finger of about 166 ohm at ss_hot, about 1% (the estimate is in "Drawn
+switch core"). The capacitance-only extraction leaves this resistance out,
+so the loss figures are low by about 0.01 dB.
 
 Width sweep
 -----------
 
 The widths were swept at ss_hot (mos_ss, res_wcs, cap_wcs, 85 C, VDD33
-3.0 V) on a testbench of ``sw_core`` and ``ant_l`` alone, with DC gate
-drive at VDD33 and 0 V, ``vb`` at VDD33/3, the DC blocks and the shunt
-returns in place, and three 50 ohm ports in an ngspice ``sp`` run of
-8 points over 2.400 to 2.4835 GHz. Each entry is the worst value in band in
-TX mode (RX mode gives the same figures, since the arms are mirrored).
+3.0 V) on the sp_tx deck with the schematic core in its drawn form, 20 um
+fingers, shunt devices of 4 or 6 fingers and ant_l at w 14u, 3 turns. Each
+entry is the worst value in band.
 
-Series finger count at W 500u, shunt W 300u, inductor w 7u, d 190u, 4 turns:
+======== ======= ========= ======= ======= =======
+series   shunt   ant_l d   IL dB   iso dB  S11 dB
+======== ======= ========= ======= ======= =======
+480u     80u     260u      1.60    50.3    -21.8
+480u     80u     300u      1.53    50.3    -22.8
+600u     80u     220u      1.51    48.7    -23.1
+600u     80u     260u      1.40    48.6    -24.6
+600u     120u    260u      1.41    50.1    -24.2
+720u     80u     200u      1.44    47.3    -26.4
+720u     80u     220u      1.37    47.2    -28.0
+720u     80u     240u      1.34    47.2    -21.6
+840u     80u     200u      1.35    46.1    -24.8
+840u     80u     220u      1.33    46.1    -19.2
+960u     80u     200u      1.35    45.1    -17.9
+======== ======= ========= ======= ======= =======
 
-======== ============ ======= ======= =======
-fingers  finger width IL dB   iso dB  S11 dB
-======== ============ ======= ======= =======
-5        100 um       1.93    62.5    -21.0
-10       50 um        2.12    60.9    -24.8
-20       25 um        2.42    56.1    -29.7
-======== ============ ======= ======= =======
+Series devices of 720 um were chosen. Wider devices gain a few hundredths
+of a dB and give up S11 and isolation, and every finger adds a device to
+each transient bench. The shunt width costs almost no loss at 80 um.
 
-Where the loss goes, at series W 500u in 5 fingers, shunt W 100u, inductor
-w 10u, d 200u, 4 turns (each line removes one contribution):
+The extraction adds about 1.5 pF of wiring, most of it the bottom plates of
+the DC blocks (141 fF on each port), so ant_l was retuned on the extracted
+core. sp_tx, extracted core:
 
-========================================== =======
-case                                       IL dB
-========================================== =======
-complete                                   1.83
-ideal 6.4 nH inductor                      1.58
-no off arm and no off shunt stack          1.74
-both                                       1.50
-========================================== =======
+========= ================== ==================
+ant_l d   ss_hot IL, S11 dB  tt IL, S11 dB
+========= ================== ==================
+180u      1.60, -23.9        1.19, -24.4
+190u      1.57, -20.2        1.17, -20.5
+200u      1.57, -17.8        1.17, -18.0
+210u      1.57, -16.1        1.18, -16.3
+220u      1.59, -14.8        1.19, -15.0
+========= ================== ==================
 
-Series width with 100 um fingers and the inductor retuned (shunt W 100u,
-inductor w 10u, 4 turns, the best inner diameter of 120 to 210 um):
+d 190u keeps the lowest loss with S11 near -20 dB at both corners.
 
-========= ======== ======= ======= =======
-series W  fingers  IL dB   iso dB  S11 dB
-========= ======== ======= ======= =======
-500u      2        1.74    56.1    -17.8
-500u      4        1.78    57.2    -19.7
-700u      2        1.70    53.7    -17.6
-700u      4        1.74    54.8    -15.7
-900u      2        1.80    52.1    -15.9
-900u      4        1.85    53.1    -18.3
-========= ======== ======= ======= =======
+Schematic against extracted
+---------------------------
 
-Final neighbourhood, series in 4 fingers, shunt W 100u in 2 fingers,
-inductor w 14u, 3 turns:
+With ant_l tuned on the schematic (d 220u), the extracted core lost
+0.18 dB more than the schematic at tt (1.19 against 1.01 dB). Removing the
+extracted wiring capacitance from the extracted netlist gave 1.00 dB, so
+the devices agree and the difference is wiring. The DC blocks' bottom
+plates carry 0.16 dB of it: the kit's cap_cmim model leaves that
+capacitance to extraction, and the sign-off refuses parasitic elements in
+the schematic of a drawn cell. With ant_l retuned on the extraction
+(d 190u) the two views agree within 0.04 dB at tt::
 
-========= ======== ======= ======= =======
-series W  d        IL dB   iso dB  S11 dB
-========= ======== ======= ======= =======
-550u      240u     1.78    56.6    -26.0
-550u      260u     1.74    56.5    -29.9
-550u      280u     1.72    56.5    -25.0
-600u      240u     1.73    55.9    -34.9
-600u      260u     1.70    55.9    -25.9
-600u      280u     1.69    55.9    -21.9
-650u      240u     1.70    55.3    -27.2
-650u      260u     1.68    55.3    -22.0
-650u      280u     1.68    55.3    -19.2
-========= ======== ======= ======= =======
+   signoff sim -j 4 signoff/wanswitch.toml sp_tx sp_rx --corner tt,ss_hot,ss_cold,ff_hot
+   signoff sim -j 4 --schematic signoff/wanswitch.toml sp_tx sp_rx --corner tt,ss_hot,ss_cold,ff_hot
 
-W 600u with d 260u was chosen. Wider devices and larger inductors gain a few
-hundredths of a dB and give up S11 margin. The shunt width has almost no
-cost in loss at 100u and still leaves isolation near 56 dB.
+======== ======================= =======================
+corner   extracted IL, iso, S11  schematic IL, iso, S11
+======== ======================= =======================
+tt       1.17, 44.6, -20.5       1.13, 47.7, -20.7
+ss_hot   1.57, 43.8, -20.2       1.50, 47.3, -21.9
+ss_cold  1.13, 44.6, -19.4       1.06, 47.5, -22.1
+ff_hot   1.28, 44.6, -21.8       1.27, 48.0, -19.5
+======== ======================= =======================
+
+TX and RX modes agree within 0.01 dB. Isolation is about 3 dB lower on the
+extraction, which adds about 54 fF of drain-source coupling across each
+series device.
 
 Antenna inductor model
 ----------------------
@@ -145,89 +159,33 @@ side are counted in the length.
 
 For the PCell's default geometry (w 2u, s 2.1u, d 15.48u, one turn) the
 PCell states 33.3 pH and 0.578 ohm. The model gives 35.1 pH (5% high) and
-0.66 ohm at DC (14% high, the feed lines being the uncertain part).
-
-For the chosen geometry the model gives 5.15 nH and 5.85 ohm at 2.44 GHz
-(Q 13.5). With the 10 pF cold-end capacitor in series the inductor looks
-like 4.72 nH with Q 12.5 from the antenna node, which resonates about
-0.9 pF. The plan asked for about 6.5 nH with Q near 10 to resonate 0.65 pF.
-The wider devices carry more capacitance, and a Q of 10 costs about
-0.08 dB more loss than the chosen one, so the sweep settled on the values
-above.
+0.66 ohm at DC (14% high, the feed lines being the uncertain part). For the
+chosen geometry it gives 3.5 nH and 3.8 ohm at 2.44 GHz (Q 14). ant_l is not
+drawn, and the model does not hold current crowding in wide turns, so its
+Q is the largest uncertainty of the loss.
 
 Sensitivity of ant_l
 --------------------
 
 The inductance was scaled by 0.9 and 1.1, and the series resistance doubled
 (Q about halved), through the ``lscale`` and ``rscale`` parameters of the
-model, on the sp_tx and sp_rx decks at ss_hot. Commands::
+model, on the extracted core at ss_hot::
 
-   signoff sim signoff/wanswitch.toml sp_tx --corner ss_hot
+   make sp CORNER=ss_hot MODE=tx VIEW=ext
    .venv/bin/python -m wanswitch.sensitivity tx ss_hot
-   signoff sim signoff/wanswitch.toml sp_rx --corner ss_hot
-   .venv/bin/python -m wanswitch.sensitivity rx ss_hot
-
-Both modes give the same figures:
 
 =========== ======= ======= =======
 case        IL dB   iso dB  S11 dB
 =========== ======= ======= =======
-nominal     1.69    55.9    -25.6
-L -10%      1.74    56.0    -35.2
-L +10%      1.66    55.9    -21.3
-Q halved    1.92    56.2    -24.9
+nominal     1.57    43.9    -20.2
+L -10%      1.67    43.9    -27.6
+L +10%      1.55    43.8    -16.6
+Q halved    1.98    44.2    -18.6
 =========== ======= ======= =======
 
-S11 holds at every case. With Q halved the loss exceeds the specification's
-limit of 1.8 dB, so the inductor's Q must be confirmed once it is drawn and
-simulated electromagnetically.
-
-Results
--------
-
-sp_tx and sp_rx at every corner, schematic view, worst value in band::
-
-   signoff sim -j 1 signoff/wanswitch.toml sp_tx --corner tt,ss_hot,ss_cold,ff_hot
-   signoff sim -j 1 signoff/wanswitch.toml sp_rx --corner tt,ss_hot,ss_cold,ff_hot
-
-======== ======= ======= =======
-corner   IL dB   iso dB  S11 dB
-======== ======= ======= =======
-tt       1.25    56.4    -26.5
-ss_hot   1.69    55.9    -25.6
-ss_cold  1.26    56.2    -24.9
-ff_hot   1.31    56.7    -28.5
-======== ======= ======= =======
-
-TX and RX modes give the same figures to the printed digits. The design
-target of 1.5 dB at ss_hot is not met. The specification's limit of 1.8 dB
-is met on the schematic with 0.11 dB to spare, which the extracted core has
-yet to confirm.
-
-p1db at tt and ss_hot::
-
-   signoff sim -j 1 signoff/wanswitch.toml p1db --corner tt,ss_hot
-
-Neither corner reaches 1 dB of compression by +16 dBm of available power,
-so both print the ceiling of 16 dBm. At ss_hot the loss rises from 1.69 dB
-at 0 dBm to 1.98 dB at +16 dBm.
-
-ripple at tt and ss_hot::
-
-   signoff sim -j 1 --out build/signoff/ripple_tt signoff/wanswitch.toml ripple --corner tt
-   signoff sim -j 1 signoff/wanswitch.toml ripple --corner ss_hot
-
-======== =============== =============== ===============
-corner   floor (dBc)     VDD33 (dBc)     VDD12 (dBc)
-======== =============== =============== ===============
-tt       -145.1          -81.5           -145.1
-ss_hot   -138.2          -75.9           -139.6
-======== =============== =============== ===============
-
-VDD33 reaches the switch through the gate drivers and the gate resistors,
-and its sideband meets the design target of -70 dBc. VDD12 feeds only the
-input inverters of the level shifters, and its sideband stays at the floor
-of the run.
+S11 holds in every case. With Q halved the loss exceeds the specification's
+limit of 1.8 dB, so the inductor's Q must be confirmed by an
+electromagnetic simulation of the drawn inductor.
 
 Bench methods
 -------------
@@ -243,20 +201,22 @@ sp_rx     2 TX and 3 RX, 50 ohm. The post reads the raw file with
           scikit-rf, refuses a network whose off throw passes at least as
           much as its on throw, prints the worst value in band and writes
           a Touchstone file beside the raw file.
-p1db      one transient of 137.5 ns with a 5 ps step limit. The 2.441 GHz
-          source behind 50 ohm steps from 0 to +16 dBm available power in
-          17 steps of 8 ns. The fundamental at ANT is fitted by least
-          squares over the whole cycles of each step after 8 skipped cycles.
-          The input P1dB is interpolated between steps.
-ripple    three transients of 500 ns with a 10 ps step limit (no ripple,
-          20 mV at 10 MHz on VDD33, then on VDD12) under a 0 dBm carrier.
-          DC, the carrier, its second and third harmonics, both sidebands
-          and the 10 MHz term are fitted at ANT over 300 to 500 ns. The
-          run without ripple must read below -80 dBc or the post fails.
+ripple    three transients of 350 ns with a 25 ps step limit at reltol
+          1e-3 (no ripple, 20 mV at 10 MHz on VDD33, then on VDD12) under
+          a 0 dBm carrier. DC, the carrier, its second and third harmonics,
+          both sidebands and the 10 MHz term are fitted at ANT over 250 to
+          350 ns. The run without ripple must read below -80 dBc or the
+          post fails.
 ========= ==================================================================
 
-``make sp CORNER=ss_hot MODE=tx VIEW=sch`` runs sp_tx through signoff and
+The ripple window was checked against a run of 800 ns fitted over 600 to
+800 ns at tt on the extracted core: the VDD33 sideband read -84.06 dBc
+there and -84.10 dBc in the bench's window, with floors of -121.5 and
+-119.6 dBc. A window of 200 to 300 ns at a 40 ps step read -75.2 dBc with
+a floor of -86.0 dBc, because the gate network's response to the ripple's
+start has not decayed by then.
+
+``make sp CORNER=ss_hot MODE=tx VIEW=ext`` runs sp_tx through signoff and
 prints insertion loss, isolation and S11 at 2.402, 2.441 and 2.480 GHz,
-tagged with the view that was simulated. ``VIEW=ext`` fails until the core
-has an extracted view, and ``VIEW=model`` fails until the behavioural model
-has an sp view.
+tagged with the view that was simulated (``VIEW=sch`` for the schematic).
+``VIEW=model`` fails until the behavioural model has an sp view.
