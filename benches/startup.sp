@@ -25,24 +25,26 @@ c_ready ready 0 10f
 
 xdut ant tx rx tx_on rx_on bias_en pre ready vdd33 vdd12 0 wanswitch_analog
 
-.save v(vdd33) v(xdut.en33) i(v.xdut.xdet.v_ref)
+.save v(vdd33) v(xdut.en33) v(xdut.xdet.ref_s)
 
 .control
 tran 5n 14u
 
 let half = 0.5 * v(vdd33)[length(v(vdd33)) - 1]
 let t_en = -1
-let i_final = -1
+let v_final = -1
 let t_ref = -1
 meas tran t_en when v(xdut.en33)=$&half rise=1
-meas tran i_final avg i(v.xdut.xdet.v_ref) from=12u to=14u
-if t_en <= 0 or i_final <= 0
+meas tran v_final avg v(xdut.xdet.ref_s) from=12u to=14u
+if t_en <= 0 or v_final <= 0
   echo "t_us = -1"
   quit 1
 end
-* the enable edge couples a short spike into the probe, so the last rising crossing counts
-let i90 = 0.9 * i_final
-meas tran t_ref when i(v.xdut.xdet.v_ref)=$&i90 rise=last
+* ref_s is the reference current times the 16 rppd units, so 90% of its final voltage is 90% of
+* the final current. The enable edge couples a short spike into the branch, so the last rising
+* crossing counts
+let v90 = 0.9 * v_final
+meas tran t_ref when v(xdut.xdet.ref_s)=$&v90 rise=last
 if t_ref <= t_en
   echo "t_us = -1"
   quit 1

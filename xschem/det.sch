@@ -59,10 +59,6 @@ C {lab_pin.sym} 1120 0 0 0 {name=l14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1160 30 0 1 {name=l15 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1160 0 0 1 {name=l16 sig_type=std_logic lab=vdd33}
 T {W/L 2u/2u: reference mirror} 1080 50 0 0 0.15 0.15 {}
-C {ammeter.sym} 1520 0 0 0 {name=v_ref savecurrent=false spice_ignore=0}
-C {lab_pin.sym} 1520 -30 0 1 {name=l17 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1520 30 0 1 {name=l18 sig_type=std_logic lab=ref_d}
-T {0 V probe of the reference branch} 1460 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 0 0 0 {name=m_ref_n1
 l=2u
 w=2u
@@ -82,7 +78,7 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 2300 -30 0 1 {name=l23 sig_type=std_logic lab=ref_d}
+C {lab_pin.sym} 2300 -30 0 1 {name=l23 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2260 0 0 0 {name=l24 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2300 30 0 1 {name=l25 sig_type=std_logic lab=ref_s}
 C {lab_pin.sym} 2300 0 0 1 {name=l26 sig_type=std_logic lab=vss}
