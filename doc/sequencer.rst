@@ -83,8 +83,8 @@ counter still at 16, BREAK ends after one cycle instead of sixteen, and both
 series stacks conduct together for a moment. With the synchronisers every
 state and counter flip-flop sees the same, already settled, value.
 
-The clock is gated by a latch that is transparent while ``clk`` is low
-(``rtl/seq_clock_gate.sv``), which synthesis maps onto the kit's
+The clock is gated by a latch that is transparent while its clock input is
+low (``rtl/seq_clock_gate.sv``), which synthesis maps onto the kit's
 ``sg13g2_lgcp_1``. The gate is open in PRECHARGE, WAKE, BREAK and DOWN. In
 OFF, ON and FAIL it is open only while a request is pending, which is
 decided from the raw pins so that the synchronisers get their clock:
@@ -96,11 +96,51 @@ decided from the raw pins so that the synchronisers get their clock:
   applied mode.
 
 A request that changes while ``clk`` is high reaches the gate at the next
-low phase, so ``gclk`` never carries a shortened pulse. The synchroniser for
-``pd`` resets to high, so a reset with ``pd`` low starts the wake-up after
-two cycles. Reset release needs no synchroniser of its own, since the first
-edges after release only move the synchronisers and the state stays in OFF
-for at least two cycles.
+low phase, so ``gclk`` never carries a shortened pulse while ``clk`` reaches
+the latch. The synchroniser for ``pd`` resets to high, so a reset with ``pd``
+low starts the wake-up after two cycles. Reset release needs no synchroniser
+of its own, since the first edges after release only move the synchronisers
+and the state stays in OFF for at least two cycles.
+
+Clock stop in power-down
+------------------------
+
+A closed gate still leaves the latch clocked at 32 MHz, which draws about
+0.6 uA, several times the power-down budget. In OFF the raw ``pd`` therefore
+stops ``clk`` ahead of the latch. The stop is
+
+``clock_stop = rst_n & pd & (state == OFF) & (pd_sync == 2'b11)``
+
+and it holds the latch's clock input high through an ``sg13g2_or2_1``
+(``clk`` on the input next to the supply, so that no internal node of the
+gate toggles). With the latch clock held high the latch is opaque and
+``gclk`` keeps its level, high after a DOWN and low after a reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - effect on ``gclk``
+   * - stop rises at the edge that enters OFF or fills both ``pd`` stages
+     - none, because ``clk`` is high then
+   * - stop rises at reset release
+     - none, the latch closes on the closed gate
+   * - ``pd`` falls while ``clk`` is high
+     - none until ``clk`` falls, then full edges
+   * - ``pd`` falls while ``clk`` is low
+     - ``gclk`` falls at once, and the next ``clk`` edge follows a shortened
+       low phase
+   * - ``pd`` rises again within a cycle of its fall
+     - an early edge if ``clk`` is low and the gate was open
+
+Both edges that can come early or after a shortened low phase find every
+state, counter and output flip-flop with its D equal to Q (OFF with ``pd_s``
+high), so only the synchroniser stages can see a partial edge. The
+stop waits for both ``pd`` stages, because an early edge with a stage still
+low would pass the low into ``pd_s`` and could be followed at once by the
+next ``clk`` edge. The stop is released while ``rst_n`` is low, so that the
+latch is loaded with the closed gate during reset instead of holding an
+undefined level through a power-down that starts from reset.
 
 Implementation views
 --------------------
@@ -109,11 +149,14 @@ Implementation views
 file                             content
 ================================ ==================================================
 ``rtl/seq.sv``                   state machine, counter, synchronisers
-``rtl/seq_clock_gate.sv``        latch-based clock gate
+``rtl/seq_clock_gate.sv``        clock stop and latch-based clock gate
 ``rtl/seq_cosim.sv``             d_cosim wrapper, ``in = {ready_in, mode, pd,
                                  rst_n, clk}``, ``out = {ready, rx_on, tx_on, pre,
                                  bias_en}``
 ``synth/seq.ys``                 Yosys script for the gate-level netlist
+``synth/clock_gate_map.v``       clock stop and gate onto ``sg13g2_or2_1`` and
+                                 ``sg13g2_lgcp_1``
+``synth/fanout.tcl``             buffer trees for nets above the fanout limit
 ``benches/seq_rtl.inc``          ``seq_rtl``: the RTL in d_cosim (Verilator)
 ``benches/seq_gates.inc``        ``seq_gates``: the gate-level netlist in kit cells
 ================================ ==================================================
@@ -133,14 +176,34 @@ a subcircuit ``seq`` with supply pins ``VDD VSS`` appended. Yosys takes the
 pin order of every kit cell from stubs generated from the kit's cell SPICE,
 and the Makefile adds the supply pins to each instance.
 
+After mapping, ``synth/fanout.tcl`` splits every net that drives more input
+pins than the Liberty's ``default_max_fanout`` of 8 into groups of at most
+8, each behind one kit buffer, and stops the build if any net is still above
+the limit. It runs first on ``gclk`` with ``sg13g2_buf_2``, which gives the
+clock tree that the flow's clock tree synthesis would give, and then on
+every other net with ``sg13g2_buf_1``. Without the tree the clock gate
+drives all 31 clock pins, and ngspice stops at a clock edge with "timestep
+too small" (see the note on the current bench's run time).
+
+============================= ====================================
+net                           buffers after the gate or driver
+============================= ====================================
+``gclk``                      4 ``sg13g2_buf_2`` (8, 8, 8, 7 pins)
+``rst_n``                     4 ``sg13g2_buf_1`` (8 pins each)
+an inverted state bit         3 ``sg13g2_buf_1`` (7, 7, 6 pins)
+two decode nets               2 ``sg13g2_buf_1`` each (4 to 5 pins)
+============================= ====================================
+
 ============================= ========
 gate-level figure             value
 ============================= ========
-cells                         203
+cells                         221
 flip-flops (sg13g2_dfrbpq_1)  31
 clock gate (sg13g2_lgcp_1)    1
-transistors                   2012
-area                          3117 um2
+buffers from the fanout trees 15
+largest fanout                8
+transistors                   2114
+area                          3295 um2
 ============================= ========
 
 Yosys recodes the state register one-hot, which accounts for 31 flip-flops
@@ -168,11 +231,15 @@ when both throws are on, a throw rises less than 16 cycles after the other
 one fell, ``ready`` rises less than 16 cycles after its throw, ``ready`` is
 high while ``pd`` is high or ``mode`` differs from the applied mode, a throw
 or the precharge is on without the bias, or an output is unknown after
-reset. The directed sequences are:
+reset. A further monitor flags every partial ``gclk`` edge (one that ``clk``
+did not make, or one after a shortened low phase) and counts a failure if
+any state, counter, streak or output flip-flop changes on it. The directed
+sequences are:
 
 * wake to TX with the precharge, qualification and settling times checked
   to the cycle, then TX to RX, then power-down through DOWN, with the gated
-  clock checked to stop in ON and OFF,
+  clock checked to stop in ON and OFF and the latch clock checked to stop
+  in OFF,
 * ``pd`` raised during PRECHARGE and during WAKE,
 * ``ready_in`` never coming: FAIL after 2048 cycles, left once by ``pd`` and
   once by ``rst_n``,
@@ -183,31 +250,76 @@ reset. The directed sequences are:
   state (blocking and non-blocking assignment at the edge, 1 ps before and
   1 ps after), each of which must give a 16-cycle BREAK, and ``pd`` at a
   clock edge, which must give a 16-cycle DOWN,
+* ``pd`` falling in a settled OFF at ten clock phases (blocking and
+  non-blocking at the rising edge, 1 ps after it, a quarter period, 1 ps
+  before, at and 1 ps after the falling edge, three quarters, and 1 ps
+  before the next rising edge), each of which must start the precharge two
+  to three cycles later with at most one partial edge,
+* ``pd`` low for a third of a cycle in a settled OFF at eight phases, after
+  which the sequencer must be back in OFF with the latch clock stopped,
 * ``rst_n`` asserted in each of the seven states.
 
-The same test also passes on the Yosys netlist with the kit's Verilog cell
-models, which is run by hand and is not a make target. It is a directed
-test. The self-checking bench against a reference model of the state table,
-and the reset test that counts unknown outputs, are separate rows of the
-sign-off and are not part of it.
+The gate-level netlist was compared with the RTL by hand in Icarus, with the
+kit's Verilog cell models stripped of their specify blocks: both were run
+side by side for 400,000 cycles of random ``pd``, ``mode``, ``ready_in`` and
+reset pulses (fixed seed, 1017 wake-ups), and their outputs agreed on every
+cycle. This comparison is not a make target. The self-checking bench
+against a reference model of the state table, and the reset test that
+counts unknown outputs, are separate rows of the sign-off and are not part
+of the directed test.
 
 Supply current
 --------------
 
 With its clock running, the gate-level sequencer draws 24.6 uA from VDD12
 at tt, measured in ngspice as the average over 200 ns of PRECHARGE with the
-sequencer alone (reltol 1e-4). This is why the clock must be blocked in
-OFF, FAIL and a settled ON state, where only the clock gate and the input
-pins see the clock. In the timed states (about 2.5 us of wake-up, 500 ns
-of BREAK and 500 ns of DOWN) the current is not part of either current row.
+sequencer alone (reltol 1e-4). The gate therefore closes in OFF, FAIL and a
+settled ON state, and in OFF the clock is stopped ahead of the latch as
+well. In the timed states (about 2.5 us of wake-up, 500 ns of BREAK and
+500 ns of DOWN) the current is not part of either current row.
 
 The current bench (``benches/current.sp``) places the gate-level sequencer
-in front of ``wanswitch_analog`` with the 32 MHz clock, releases reset and
-``pd`` with ``mode`` high, and averages VDD33 plus VDD12 current from 3 to
-4 us in TX (``active_ua``) and from 5 to 6 us after ``pd`` rose at 4 us
-(``pd_na``). The clock and control buffers and the load on READY are fed
-from a separate bench supply. Each average counts only if ``tx_on`` was
-high, or ``bias_en`` low, over its whole window; otherwise the figure is
-printed as -1 and the run exits with an error. At the project's reltol of
-1e-4 one run at tt takes more than the 30 minutes that signoff allows by
-default, so neither figure has been measured yet.
+in front of ``wanswitch_analog`` with the 32 MHz clock and feeds the
+sequencer from a VDD12 source of its own, so that its share is printed. It
+releases reset with ``pd`` high and averages the power-down current over
+cycles 4 to 12 (``pd_na``), then lowers ``pd`` at 0.4 us with ``mode`` high
+and averages the TX current over cycles 100 to 108, after READY
+(``active_ua``). The clock and control buffers and the load on READY are
+fed from a separate bench supply. The power-down figure counts only with
+``bias_en`` low and the latch clock held high over its window, and the TX
+figure only with ``tx_on`` and READY high and ``gclk`` low; otherwise the
+figure is printed as -1 and the run exits with an error. The run times and
+the choice of settings are in the note on the current bench's run time.
+
+.. list-table:: ``signoff sim signoff/wanswitch.toml current --corner C``, schematic
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ff_hot
+   * - ``active_ua`` (row ``iactive``, at most 30 uA at tt)
+     - 13.32 uA
+     - 17.80 uA
+   * - of which VDD33
+     - 12.28 uA
+     - 14.84 uA
+   * - of which the sequencer
+     - 1.04 uA
+     - 2.95 uA
+   * - ``pd_na`` (row ``ipd``, at most 100 nA at ff_hot, stretch)
+     - 38.6 nA
+     - 1661 nA
+   * - of which VDD33
+     - 7.2 nA
+     - 20.2 nA
+   * - of which the analog macro's VDD12
+     - 0.2 nA
+     - 8.4 nA
+   * - of which the sequencer
+     - 31.2 nA
+     - 1632 nA
+
+In ON the sequencer's current is the clock gate latch and the stop gate,
+both still clocked, plus leakage. In power-down every share is leakage, and
+at ff_hot the sequencer's kit cells draw 98% of it, so ``ipd`` is missed
+(see the note on sequencer leakage at ff_hot).

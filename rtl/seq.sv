@@ -37,7 +37,7 @@ module seq (
   logic                   mode_next;
   logic                   settled;
   logic [1:0]             pd_sync, mode_sync, ready_sync;
-  logic                   gclk, enable;
+  logic                   gclk, enable, clock_stop;
 
   // synchronised inputs
   wire pd_s    = pd_sync[1];
@@ -62,8 +62,16 @@ module seq (
       default:   enable = 1'b1;
     endcase
 
+  // the raw pd stops clk ahead of the gate latch in a settled OFF, where the
+  // latch alone would draw several times the power-down budget. the stop
+  // waits for both pd stages, so that an edge let through by a short low
+  // pulse on pd can only move the synchronisers, and it is released during
+  // reset, so that the latch holds a closed gate when it stops
+  assign clock_stop = rst_n && pd && (state == OFF) && (pd_sync == 2'b11);
+
   seq_clock_gate clock_gate (
     .clk    (clk),
+    .stop   (clock_stop),
     .enable (enable),
     .gclk   (gclk)
   );

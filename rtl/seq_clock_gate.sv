@@ -2,18 +2,23 @@
 
 module seq_clock_gate (
   input  logic clk,
+  input  logic stop,
   input  logic enable,
   output logic gclk
 );
 
-  // latch transparent while clk is low, as in the kit's lgcp cell, so gclk
-  // never carries a partial pulse whatever enable does
-  logic enable_latched;
+  // stop holds the latch clock high, so the latch and everything behind it
+  // stay static; a rise of stop while clk is high, or its fall, never makes
+  // a rising edge of gclk that clk did not make
+  logic clk_latch, enable_latched;
 
+  assign clk_latch = clk | stop;
+
+  // latch transparent while its clock is low, as in the kit's lgcp cell
   always_latch
-    if (!clk)
+    if (!clk_latch)
       enable_latched = enable;
 
-  assign gclk = clk & enable_latched;
+  assign gclk = clk_latch & enable_latched;
 
 endmodule

@@ -20,6 +20,8 @@ module seq_tb;
 
   int failures = 0;
   int gclk_edges = 0;
+  int latch_clock_edges = 0;
+  int partial_edges = 0;
 
   realtime pre_rise = 0, pre_fall = 0, bias_fall = 0;
   realtime tx_rise = 0, tx_fall = -1.0e9, rx_rise = 0, rx_fall = -1.0e9;
@@ -41,6 +43,23 @@ module seq_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   always @(posedge dut.gclk) gclk_edges++;
+  always @(dut.clock_gate.clk_latch) latch_clock_edges++;
+
+  // partial gclk edges: a rising edge that clk did not make, or one after a
+  // shortened low phase; only the synchroniser stages may move on it
+  realtime gclk_fall = -PERIOD;
+  always @(negedge dut.gclk) gclk_fall = $realtime;
+
+  always @(posedge dut.gclk) begin
+    logic [31:0] held;
+    if (clk !== 1'b1 || $realtime - gclk_fall < PERIOD / 2 - TOL) begin
+      partial_edges++;
+      held = {dut.state, dut.count, dut.streak, bias_en, pre, tx_on, rx_on, dut.settled};
+      #0.01;
+      check(held === {dut.state, dut.count, dut.streak, bias_en, pre, tx_on, rx_on, dut.settled},
+            "a partial gclk edge moved more than the synchronisers");
+    end
+  end
 
   task automatic fail(input string what);
     failures++;
@@ -90,6 +109,14 @@ module seq_tb;
     start_edges = gclk_edges;
     cycles(count);
     check(gclk_edges == start_edges, {"gated clock still running: ", what});
+  endtask
+
+  task automatic expect_latch_clock_stopped(input int count, input string what);
+    int start_edges;
+    cycles(2);
+    start_edges = latch_clock_edges;
+    cycles(count);
+    check(latch_clock_edges == start_edges, {"clock-gate latch still clocked: ", what});
   endtask
 
   // edge times
@@ -223,6 +250,7 @@ module seq_tb;
     check(near(bias_fall - rx_fall, 16 * PERIOD), "down is not 16 cycles");
     expect_outputs(5'b00000, "outputs in OFF");
     expect_clock_stopped(20, "OFF");
+    expect_latch_clock_stopped(20, "OFF");
 
     // wake again from OFF without reset
     pd = 1'b0;
@@ -237,6 +265,7 @@ module seq_tb;
     wait_level(BIAS, 1'b0, 4, "bias off on PD in precharge");
     expect_outputs(5'b00000, "outputs after PD in precharge");
     expect_clock_stopped(80, "OFF after PD in precharge");
+    expect_latch_clock_stopped(20, "OFF after PD in precharge");
 
     // PD during WAKE
     restart(1'b1, 1'b0);
@@ -361,6 +390,55 @@ module seq_tb;
     wait_level(TX, 1'b0, 5, "tx_on off on a late PD");
     wait_level(BIAS, 1'b0, 20, "bias off after a late PD");
     check(near(bias_fall - tx_fall, 16 * PERIOD), "down is not 16 cycles after a late PD");
+
+    // PD falling at several clock phases in a settled OFF
+    for (int phase = 0; phase < 10; phase++) begin
+      realtime fall;
+      int start_partial;
+      pd = 1'b1;
+      wait_level(BIAS, 1'b0, 30, "OFF before a PD fall");
+      expect_latch_clock_stopped(10, $sformatf("OFF before the PD fall at phase %0d", phase));
+      start_partial = partial_edges;
+      @(posedge clk);
+      case (phase)
+        0: pd = 1'b0;
+        1: pd <= 1'b0;
+        2: begin #0.001; pd = 1'b0; end
+        3: begin #(PERIOD / 4); pd = 1'b0; end
+        4: begin #(PERIOD / 2 - 0.001); pd = 1'b0; end
+        5: begin @(negedge clk); pd = 1'b0; end
+        6: begin @(negedge clk); pd <= 1'b0; end
+        7: begin #(PERIOD / 2 + 0.001); pd = 1'b0; end
+        8: begin #(3 * PERIOD / 4); pd = 1'b0; end
+        default: begin #(PERIOD - 0.001); pd = 1'b0; end
+      endcase
+      fall = $realtime;
+      wait_level(PRE, 1'b1, 5, "precharge after a PD fall");
+      check(pre_rise - fall > 2 * PERIOD - TOL && pre_rise - fall < 3 * PERIOD + TOL,
+            $sformatf("PD fall at phase %0d: precharge after %0.3f ns", phase, pre_rise - fall));
+      check(partial_edges - start_partial <= 1,
+            $sformatf("PD fall at phase %0d: more than one partial gclk edge", phase));
+      cycles(10);
+      expect_outputs(5'b00011, $sformatf("precharge after the PD fall at phase %0d", phase));
+    end
+
+    // PD low for less than a cycle in a settled OFF, at several phases
+    for (int phase = 0; phase < 8; phase++) begin
+      pd = 1'b1;
+      wait_level(BIAS, 1'b0, 30, "OFF before a PD pulse");
+      expect_latch_clock_stopped(10, "OFF before a PD pulse");
+      @(posedge clk);
+      #(phase * PERIOD / 8);
+      pd = 1'b0;
+      #(PERIOD / 3);
+      pd = 1'b1;
+      cycles(12);
+      expect_outputs(5'b00000, $sformatf("outputs after the PD pulse at phase %0d", phase));
+      check(dut.state == dut.OFF, $sformatf("PD pulse at phase %0d: OFF not regained", phase));
+      expect_latch_clock_stopped(10, $sformatf("OFF after the PD pulse at phase %0d", phase));
+    end
+    pd = 1'b0;
+    wait_level(PRE, 1'b1, 5, "precharge after the PD pulses");
 
     // reset in every state
     for (int target = 0; target < 7; target++) begin
