@@ -85,7 +85,7 @@ build/cosim/seq_cosim.so: $(SEQ_RTL) rtl/seq_cosim.sv
 
 gates: build/gates/seq_gates.spice
 
-build/gates/seq_gates.spice: $(SEQ_RTL) synth/seq.ys synth/clock_gate_map.v synth/cell_stubs.awk
+build/gates/seq_gates.spice: $(SEQ_RTL) synth/seq.ys synth/fanout.tcl synth/clock_gate_map.v synth/cell_stubs.awk
 	@mkdir -p build/gates
 	ln -sf $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/gates/stdcell.lib
 	awk -f synth/cell_stubs.awk $(STDCELL)/spice/sg13g2_stdcell.spice > build/gates/cells.v
