@@ -184,8 +184,8 @@ Ready detector (det)
 
 The detector is an open-loop comparator with its own bias. A beta-multiplier
 (K = 4, 16 rppd units in the source of the wide device) sets about 0.36 uA at
-tt, and a 0 V source ``v_ref`` in its PMOS diode branch is the probe of the
-reference current. A pull-up of three 0.3/10 um PMOS (the top one
+tt. The voltage on ``ref_s``, the top of the 16 units, is the reference
+current times a fixed resistance, and serves as its probe. A pull-up of three 0.3/10 um PMOS (the top one
 diode-connected, the others gated by the enable) raises the start-up node
 ``kick`` until two reference units of NMOS pull it down again, and ``kick`` injects current from ``vbp`` into ``vbn`` while it
 is high. The five-transistor stage has a 4/2 um hv PMOS pair with its body on
@@ -253,13 +253,15 @@ error when a measurement fails.
 The detector testbench enables the bias from power-down with the precharge
 and both throws off, so ``vb`` charges through the series resistor into the
 switch core's real load. ``threshold_pct`` is ``vb`` at the rising edge of
-``ready`` as a share of the tap voltage at 250 us, when ``vb`` has settled.
+``ready`` as a share of the tap voltage at 160 us, when ``vb`` is within about
+0.5% of final and the tap within a third of that. At tt the threshold reads
+0.2% higher than with the tap taken at 250 us.
 
 The start-up testbench ramps both supplies from 0 V in 1 us and raises bias
 and precharge together at 4 us, as the sequencer does. ``t_us`` runs from
 ``en33`` crossing half of VDD33 to the last rising crossing of 90% of the
-final reference current, because the enable edge couples a short spike into
-the probe.
+final reference current, taken as 90% of the final voltage on ``ref_s``,
+because the enable edge couples a short spike into that node.
 
 .. list-table:: signoff sim signoff/wanswitch.toml detector startup -j 2
    :header-rows: 1
