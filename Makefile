@@ -110,3 +110,13 @@ doc/sw_core_layout.png: build/gds/sw_core.gds layout/picture.py
 
 extract: build/gds/sw_core.gds $(NETLIST)/sw_core.spice
 	signoff extract signoff/sw_core.toml sw_core
+
+# crossings of the specification's ranges, outside CI; figures in doc/crossings.rst
+CROSS := signoff sim crossings/crossings.toml
+
+.PHONY: crossings
+crossings: build
+	$(CROSS) lsdrv vdd12ok startup --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_cold,ff_hot_low --out build/crossings/blocks -j 2
+	$(CROSS) sp_tx sp_rx --corner ff_cold,ff_hot_low,ss_hot_bcs,ff_hot_wcs --out build/crossings/sp -j 2
+	$(CROSS) detector --corner ss_hot_bcs,ff_hot_wcs --samples 5 --out build/crossings/detector -j 2
+	$(CROSS) startup system --corner ss_hot_bcs,ff_hot_wcs --out build/crossings/system -j 2
