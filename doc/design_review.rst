@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand. A second reading of the plan added cases S1 to S3. Every finding below changed the plan, and no limit of the specification was eased. The last column gives the status of the current circuit.
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand. A second reading of the plan added cases S1 to S3. The first whole circuit was then read again with its benches rerun at single corners, which gave cases L1 to L8. Every finding below changed the plan or the circuit, and no limit of the specification was eased. The last column gives the status of the current circuit.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - serious
      - Counted 2 us precharge through a low-impedance string of the same rppd unit and ratio. The detector decides only after the precharge, when the main string carries no charging current.
      - detector bench (threshold_pct, 20 seeds), system bench (wake_us at every corner, and an error when vb is under 90% of final as READY rises)
-     - met on the schematic: threshold 85.5 to 88.8%, wake-up at most 2.60 us, no early READY
+     - met: threshold within 80 to 97% over 20 samples, wake-up 2.50 us at every corner, no early READY
    * - R2
      - The sequencer could not leave WAKE on PD, had no exit from its timeout, and latched a single early comparator sample, so a +12 dBm tone could meet a switch with vb near 0.3 V.
      - serious
@@ -30,25 +30,25 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - moderate
      - READY rises 16 cycles after entry to ON and falls at once when MODE differs from the applied mode or PD is high.
      - system bench (the first burst after READY must be within 0.2 dB of final)
-     - met on the schematic at every corner
+     - met at every corner with the core extracted
    * - R4
      - With VDD33 up and VDD12 at 0 V the cross-coupled level shifters power up by mismatch, so both series stacks or the bias could come up on.
      - moderate
      - vdd12ok holds every level shifter in its safe state until VDD12 passes about 0.7 V.
      - system bench (both ramp orders, throws and bias checked before RST_N is released)
-     - met on the schematic at every corner, both ramp orders
+     - met at every corner, both ramp orders
    * - R5
      - Without a resonating element no series width from 200 to 600 um met both insertion loss and antenna S11 at ss_hot.
      - serious
      - ant_l, a shunt inductor of about 6.5 nH at the antenna node, resonates the junction capacitance and feeds the node its bias. The kit has no inductor model, so a geometry-scaled lumped model is supplied.
      - sp_tx and sp_rx at every corner, the width sweep and the ant_l sensitivity run in "RF design of the switch core"
-     - met on the schematic (1.69 dB and -24.9 dB at worst); the extracted core is open
+     - met on the extracted core: 1.57 dB and -19.4 dB at worst
    * - R6
      - Free-running sequencer flip-flops at 32 MHz drew about 45 uA against the 30 uA row, and the clock gate alone 0.6 uA in power-down.
      - serious
      - Clock blocked in OFF and running in ON only while a change is pending. One shared counter.
      - current bench with the synthesised sequencer as kit cells at transistor level (active_ua at tt, pd_na at ff_hot)
-     - open: the current bench has not yet given a figure
+     - active current met (13.3 uA at tt); power-down 1661 nA at ff_hot, the stretch row missed by the sequencer's leakage
    * - R7
      - A 200 ns FFT window at 2.441 GHz is not coherent and leaks past the -80 dBc floor.
      - moderate
@@ -60,7 +60,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - moderate
      - Shunt width chosen for isolation in the same sweep as the series width.
      - sp_tx and sp_rx iso_db at every corner
-     - met on the schematic: 55.9 dB at worst
+     - met on the extracted core: 43.8 dB at worst
    * - S1
      - With vb taken straight from the string's tap, v90 is always 0.9 of vb, so the detector reports ready at any bias level, even with vb at 0.3 V after a failed precharge.
      - serious
@@ -78,4 +78,52 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - moderate
      - Long-channel hv PMOS stack as the load, under 20 nA at ff_hot, counted in the power-down budget.
      - current bench (pd_na at ff_hot), vdd12ok run at ff_hot
-     - met in the block deck (17.4 nA at ff_hot); the current bench figure is open
+     - vdd12ok draws 17.7 nA at ff_hot in the current bench; the power-down row is missed by the sequencer's leakage
+   * - L1
+     - The 600 um series devices were one kit instance of four 150 um fingers. The model scales its body network and gate resistance with the finger count, Magic extracts one device per finger and netgen ignores ng, so the extracted core would have been another device than the schematic.
+     - serious
+     - Every device is drawn as single 20 um fingers and simulated in exactly that form, with the shared-diffusion areas that Magic reports. The finger width was set by the strap resistance (about 1% of a finger's on-resistance). Series devices 720 um, shunt 80 um, ant_l retuned on the extracted core.
+     - finger-width and width sweeps, schematic against extracted sp_tx in "RF design of the switch core"; sp_tx and sp_rx at every corner on the extracted core
+     - met: 1.17 dB extracted against 1.13 dB schematic at tt, worst loss 1.57 dB at ss_hot extracted
+   * - L2
+     - The p1db bench stepped every 8 ns, before the rectified junction current had moved the slow bias nodes, so it overstated the compression point.
+     - serious
+     - The p1db bench finds the settled state of the slow nodes by iteration from short runs and judges every level near and above the clamping onset in that state. Long direct runs from its answer check that nothing drifts.
+     - p1db at every corner; ``make p1db-validate`` at ss_hot, recorded in "Settled P1dB"
+     - see "Settled P1dB"
+   * - L3
+     - On-resistance and off-capacitance alone leave 0.6 to 0.7 dB of the loss unexplained, and cubic fits of clamping give inconsistent intercepts.
+     - serious
+     - The model carries each node's shunt admittance and fits a3/a1 only below the clamping onset.
+     - model bench (il_err_db)
+     - open: the model is not built
+   * - L4
+     - A CI run of the first landing took 123 core-minutes, over the 100 core-minutes that a 2-core machine allows within its time limit.
+     - serious
+     - Each bench was trimmed to what it judges: system-bench bursts only where judged, 10 ns bursts on two in-band tones, a shorter sequence, trap at reltol 3e-3; ripple at a 25 ps step with a 100 ns window after 250 ns, checked against an 800 ns run; a 160 us detector run; a converging current bench.
+     - core-minutes of each bench in the README, from the sign-off run
+     - see the README
+   * - L5
+     - The current bench gave no figure: the clock-gate cell drove all 31 flip-flop clock pins, far beyond the Liberty's fanout limit of 8, and the run stopped with timestep too small.
+     - serious
+     - The synthesis script splits every net of more than 8 pins behind kit buffers and fails the build if one remains.
+     - current bench (active_ua at tt, pd_na at ff_hot)
+     - met: 13.3 uA at tt
+   * - L6
+     - In OFF the clock still toggled the clock-gate latch, about 0.6 uA against the 100 nA stretch row.
+     - moderate
+     - The raw PD, with reset and both PD synchroniser stages, holds the latch's clock input high in OFF, so that a PD fall never makes a partial edge.
+     - directed sequencer test (PD falling at ten clock phases, short PD pulses); pd_na at ff_hot with CLK running
+     - clock held: the latch is still in OFF. pd_na is 1661 nA at ff_hot, almost all leakage of the sequencer's kit cells, so the stretch row stays missed
+   * - L7
+     - sw_core's RF nodes carried no wire-load estimate while the core was schematic.
+     - moderate
+     - The core is drawn, and its capacitance-only extraction replaces the estimates in every bench.
+     - sp_tx and sp_rx on the extracted core
+     - met: the extraction adds 1.5 pF of wiring, and ant_l was retuned on it
+   * - L8
+     - det held a 0 V source as an ammeter in the product netlist.
+     - moderate
+     - Removed. The start-up figure is taken from the voltage across det's reference resistors.
+     - startup bench
+     - met: 0.26 to 0.46 us, the same as with the ammeter
