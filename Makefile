@@ -44,7 +44,25 @@ sp: netlist
 
 p1db: netlist
 	@test "$(MODE)" = tx || { echo "the p1db bench drives the TX throw only" >&2; exit 1; }
-	signoff sim signoff/wanswitch.toml p1db --corner $(CORNER)
+	@test "$(VIEW)" = sch || test "$(VIEW)" = ext || { echo "the p1db bench has the views sch and ext" >&2; exit 1; }
+	signoff sim signoff/wanswitch.toml p1db --corner $(CORNER) --out build/p1db_$(CORNER)_$(VIEW) \
+	  $(if $(filter sch,$(VIEW)),--schematic)
+
+# settled P1dB at ss_hot on the extracted core against every level iterated and long direct
+# runs, outside CI; figures in doc/p1db.rst
+P1DB_CHECK := build/p1db_validate
+P1DB_RUN := $(P1DB_CHECK)/spec/p1db/ss_hot
+
+.PHONY: p1db-validate
+p1db-validate: netlist
+	rm -rf $(P1DB_CHECK)
+	signoff sim signoff/wanswitch.toml p1db --corner ss_hot --out $(P1DB_CHECK)
+	mkdir -p $(P1DB_CHECK)/every
+	SIGNOFF_DIR=$(abspath $(P1DB_CHECK)/every) SIGNOFF_HEADER=$(abspath $(P1DB_RUN)/header.spice) \
+	  SIGNOFF_NETLIST=$(abspath $(P1DB_RUN)/cells.spice) SPICE_USERINIT_DIR=$(abspath $(P1DB_CHECK)/spice) \
+	  .venv/bin/python -m wanswitch.settled --every-level | tee $(P1DB_CHECK)/every.log
+	.venv/bin/python -m wanswitch.drift $(P1DB_RUN) 1000
+	.venv/bin/python -m wanswitch.p1db_plot $(P1DB_RUN) $(P1DB_CHECK)/every doc/p1db_ss_hot.png
 
 ripple: netlist
 	signoff sim signoff/wanswitch.toml ripple --corner $(CORNER)

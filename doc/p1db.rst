@@ -1,0 +1,199 @@
+Settled P1dB
+============
+
+The TX input compression of wanswitch comes from the drain and source
+junctions of the TX arm. The RF nodes sit near VDD33/3, and at the negative
+peaks of a large tone the junctions to the grounded substrate conduct. The
+rectified current charges the inner plates of the DC blocks, the shunt
+returns, the cold end of ant_l and ``vb``, all of which hang on ``vb``
+through the 20 kohm feeds. ``vb`` reaches the tap of the bias string through
+about 208 kohm of rppd, so the time constant of these slow nodes is about
+30 us. As they rise, the swing lifts off the junctions and the on devices
+lose gate drive, and the loss at a level depends on how long the level has
+been applied. The specification's P1dB is the one in the settled state,
+which a direct transient of five time constants would take over 1,000
+core-minutes to reach.
+
+The p1db bench is a command bench (``python -m wanswitch.settled``) that
+finds the settled state of the slow nodes by iteration from short runs and
+fits the fundamental at ANT in that state. It simulates
+``wanswitch_analog`` with the cells that signoff supplies (the extracted
+``sw_core`` once its layout is listed), with the mode set through
+sg13g2_buf_1 cells, a 50 ohm source at TX and 50 ohm loads at ANT and RX.
+The core's substrate pin reaches VSS through its own 0 V source, whose mean
+current over whole RF cycles is the rectified current.
+
+Slow nodes
+----------
+
+Each run starts from a state of the slow nodes set by ``.ic``. Nodes tied
+by on devices or by ant_l form one cluster, which is set at one node. The
+antenna cluster holds ``ant_n``, the TX inner plate ``tx_n``, the TX series
+midpoint and the cold end of ant_l, and its mean is (``tx_n`` + 2
+``ant_n``) / 3, since the cold end's mean equals that of ``ant_n``. The RX
+cluster holds ``rx_n``, the RX shunt midpoint and the RX shunt return.
+
+=================== ============================ ======================================================
+slow node           set and probed at            settled mean
+=================== ============================ ======================================================
+vb                  ``vb``                       bias network
+antenna cluster     ``ant_n`` (probed also at    bias network
+                    ``tx_n``)
+TX shunt return     ``tx_ret``                   ``vb`` plus 1/6 of the rise of ``tx_n`` over ``vb``
+RX cluster          ``rx_n``                     ``vb`` plus 1/11 of the rise of ``ant_n`` over ``vb``
+off-stack midpoints ``tx_sh_mid``, ``rx_se_mid`` halfway between the two nodes around them
+gates               ``tx_gse1`` to ``rx_gsh2``   the driver's level
+=================== ============================ ======================================================
+
+The shares of the two returns are those of the bias network (its response
+to current injected at the antenna node), because each return is fed from
+one node of the antenna cluster through the drain-source resistors of an
+off stack and from ``vb`` through its feeds. They matter because the tone
+spreads the means inside the antenna cluster: at +16 dBm, ss_hot, ``tx_n``
+sits about 155 mV above ``ant_n``.
+
+The inner nets of ``sw_core`` in this table must stay labelled in the
+layout, so that the extraction keeps their names. The bench checks the
+netlist that signoff supplies and fails when one of them is missing. ant_l
+and the bias stay schematic, and the bench reads no net inside them.
+
+Method
+------
+
+1. Two operating points without the tone give the state of the slow nodes
+   with no rectified current and its change for 1 uA injected at the
+   antenna node. At ss_hot that is 306 kohm at ``vb`` and 313 kohm at the
+   antenna node.
+2. One staircase run steps the tone from the operating point: 0 dBm for
+   6 ns (ramped over 1 ns), then each further dB for 3.5 ns. Each level
+   gives its stepped loss and its rectified current over the last four
+   cycles of its step. The clamping onset is the first level whose
+   rectified current exceeds 1 uA.
+3. Every level from three below the onset (three below the ceiling where
+   no level clamps) is run alone for 6 ns, the tone ramped over 1 ns. An
+   injection I stands for the settled rectified current: the bias network
+   loaded with I gives the clusters' settled means, the gates settle at the
+   driver's level and the midpoints halfway between their neighbours. Each
+   node is preset to its settled mean less the rise of its mean that the
+   tone brought in the previous run, so that its mean over the tone lands
+   on the settled value. The run gives the rectified current, the loss and
+   every node's mean over its last four cycles.
+4. The level is settled where the rectified current equals I. The next I
+   solves a curve through the last run on which the rectified current falls
+   e-fold for each 35 mV that the injection lifts ``vb``, and the last two runs
+   set its slope, kept between flat and twice that. Once the runs bracket
+   the answer, the secant between the bracketing runs serves where the
+   curve's guess falls outside. A rectified current of zero or less (no
+   junction conducts, and the substrate current of the devices pulls the
+   nodes down) is taken as it is.
+5. The iteration stops when the remaining error of ``vb`` moves the loss
+   by under 0.015 dB, on the loss slope of the last two runs (2 dB/V after
+   the first), and every preset node lands within 1.5 times that error
+   (4 to 12 mV) of its settled mean. A level that needs more than six runs
+   fails the bench.
+6. The input P1dB is interpolated where the settled loss is 1 dB above
+   that of 0 dBm. Where no level reaches it, the bench prints the ceiling
+   of +16 dBm and says so.
+
+Levels more than three below the onset keep their stepped loss. Iterated
+at ss_hot, those levels settled within 0.002 dB of it (see the
+validation below).
+
+Every run uses a 5 ps step limit and one ngspice thread. The mean of the
+substrate current, a few uA against some 30 mA of displacement current,
+needs that step: at +16 dBm it agreed within 3% with a 2.5 ps run, while a
+10 ps run read it 30% low.
+
+Results
+-------
+
+Settled loss and P1dB on the extracted core, one run per corner::
+
+   signoff sim signoff/wanswitch.toml p1db --corner CORNER --out build/p1db_CORNER
+
+======== ======== ======== ======== ======== ============== ============== ======== ======== ==============
+corner   loss     loss     loss     loss     compression    compression    printed  runs     core-minutes
+         0 dBm    +14 dBm  +15 dBm  +16 dBm  +14 dBm        +16 dBm        P1dB
+======== ======== ======== ======== ======== ============== ============== ======== ======== ==============
+tt       1.167    1.218    1.237    1.287    0.05           0.12 (0.09)    16       6        2.1
+ss_hot   1.571    1.673    1.819    2.255    0.10           0.68 (0.25)    16       9        2.9
+ss_cold  1.122    1.197    1.226    1.331    0.08           0.21 (0.14)    16       5        2.2
+ff_hot   1.279    1.320    1.335    1.375    0.04           0.10 (0.07)    16       5        2.1
+======== ======== ======== ======== ======== ============== ============== ======== ======== ==============
+
+Losses are in dB, compression is the settled loss less that at 0 dBm (in
+parentheses as stepped), runs are the single-level runs after the staircase,
+and core-minutes are those of the whole bench (``signoff sim``'s user time).
+The clamping onset is +15 dBm at ss_hot and +16 dBm at the other corners,
+so levels from +12 dBm (ss_hot) or +13 dBm were iterated. On the schematic
+core at ss_hot (``make p1db CORNER=ss_hot VIEW=sch``, 2.5 core-minutes) the
+loss is 1.475 dB at 0 dBm and 2.193 dB settled at +16 dBm, a compression of
+0.72 dB.
+
+The settled P1dB lies above the +16 dBm ceiling at every corner, so the
+bench prints 16 dBm. The specification's +12 dBm and the design target of
++14 dBm at ss_hot are met: at ss_hot the settled compression is 0.10 dB at
++14 dBm and 0.68 dB at +16 dBm. Settling lifts ``vb`` at +16 dBm from
+0.979 V to 1.260 V at ss_hot, and the lowest point of ``tx_n`` and
+``ant_n`` then sits at -0.59 V. The loss rises with the bias because the
+on devices lose gate drive, so the settled compression at ss_hot is 2.7
+times the stepped one.
+
+.. figure:: p1db_ss_hot.png
+
+   Loss against available input power at ss_hot on the extracted core:
+   stepped, settled by the p1db bench and settled with every level
+   iterated. Generated by ``python -m wanswitch.p1db_plot``, which
+   ``make p1db-validate`` runs.
+
+The same run in numbers (loss in dB, ``vb`` in V as settled by the bench):
+
+====== ======== ======== ============== ========
+level  stepped  settled  every level    ``vb``
+dBm                      iterated
+====== ======== ======== ============== ========
+0      1.571    1.571    1.571          0.9785
+2      1.573    1.573    1.573          0.9785
+4      1.576    1.576    1.576          0.9785
+6      1.580    1.580    1.581          0.9785
+8      1.588    1.588    1.588          0.9785
+10     1.601    1.601    1.601          0.9785
+11     1.610    1.610    1.611          0.9785
+12     1.623    1.623    1.623          0.9787
+13     1.639    1.647    1.641          0.9868
+14     1.664    1.673    1.677          0.9889
+15     1.701    1.819    1.819          1.0967
+16     1.823    2.255    2.253          1.2601
+====== ======== ======== ============== ========
+
+Validation
+----------
+
+``make p1db-validate`` runs the bench at ss_hot on the extracted core,
+runs it again with every level iterated (``--every-level``), and then
+runs 1000 ns direct transients from the bench's settled state at the
+clamping onset and at +16 dBm (``python -m wanswitch.drift``, two runs at
+a time). For each long run it reports the loss over the last four cycles
+before 20 instants, the change by the end, and the change still to come,
+taken as the loss drift over the second half times the time constant with
+which the bias approaches its settled state. The largest change must stay
+within 0.05 dB.
+
+The recorded run took 25 minutes and 42 core-minutes on this machine, of
+which the two long runs took 34 core-minutes::
+
+   make p1db-validate
+
+=========== ============ ============= ============ ============ ===========================
+level       loss at the  loss after    ``vb`` at    ``vb`` after change once settled
+            start (dB)   1000 ns (dB)  the start    1000 ns      (extrapolated, dB)
+=========== ============ ============= ============ ============ ===========================
++15 dBm     1.8194       1.8201        1.0967 V     1.0968 V     +0.004
++16 dBm     2.2545       2.2579        1.2601 V     1.2616 V     +0.002
+=========== ============ ============= ============ ============ ===========================
+
+The loss moved by at most 0.005 dB over the long runs, which is within the
+0.05 dB allowed, and the rectified current held within 0.1 uA of the value
+that the bench settled on. With every level iterated, the levels that the
+bench takes from the staircase (0 to +11 dBm) settled within 0.001 dB of
+their stepped loss, and the iterated levels within 0.006 dB of the bench.

@@ -1,0 +1,348 @@
+"""p1db command bench: input 1 dB compression with every level in its settled bias state.
+
+Run by signoff as `python -m wanswitch.settled` in the project's root, with SIGNOFF_HEADER,
+SIGNOFF_NETLIST and SIGNOFF_DIR set. With --every-level it iterates the levels far below the
+clamping onset too, which make p1db-validate uses to show how little they move.
+"""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+from . import p1db
+from .raw import RawError, read
+from .tones import FitError, fit, power_dbm
+
+FREQUENCY = 2.441e9
+SOURCE_OHMS = 50.0
+LOAD_OHMS = 50.0
+LEVELS = tuple(range(0, 17))
+STEP = "5p"
+
+DECK = Path("benches/p1db.sp")
+TOP = Path("build/netlist/wanswitch_analog.spice")
+TOP_PORTS = "ant tx rx tx_on rx_on bias_en pre ready vdd33 vdd12 vss".split()
+CORE_PINS = "ant ant_n tx rx g_tx_se g_tx_sh g_rx_se g_rx_sh vb vss sw_core".split()
+
+# staircase from the bias network's own state; the first step starts the tone from rest
+STAIR_NS = 3.5
+STAIR_FIRST_NS = 6.0
+STAIR_CYCLES = 4
+
+# one level from a given state
+RUN_NS = 6.0
+RUN_CYCLES = 4
+RAMP_NS = 1.0
+
+# clusters of the bias network: the node that is set, and the probed nodes whose mean stands for
+# the cluster (ant_n counts twice, for itself and for the cold end of ant_l, which is tied to it)
+CLUSTERS = {
+    "vb": ("vb", {"vb": 1.0}),
+    "ant": ("ant_n", {"xcore.tx_n": 1 / 3, "ant_n": 2 / 3}),
+    "tx_ret": ("xcore.tx_ret", {"xcore.tx_ret": 1.0}),
+    "rx": ("xcore.rx_n", {"xcore.rx_n": 1.0}),
+}
+# clusters fed from a node of the antenna cluster through the drain-source resistors of an off stack
+FED = {"tx_ret": "xcore.tx_n", "rx": "ant_n"}
+
+# midpoints of the off stacks, held halfway between two probed nodes by their drain-source resistors
+MIDPOINTS = {
+    "tx_sh_mid": ("xcore.tx_sh_mid", ("xcore.tx_n", "xcore.tx_ret")),
+    "rx_se_mid": ("xcore.rx_se_mid", ("ant_n", "xcore.rx_n")),
+}
+
+# gates behind their resistors, whose mean settles at the driver's level
+GATES = {name: f"xcore.{name}" for name in
+         ("tx_gse1", "tx_gse2", "tx_gsh1", "tx_gsh2", "rx_gse1", "rx_gse2", "rx_gsh1", "rx_gsh2")}
+
+SET = {**{key: node for key, (node, _) in CLUSTERS.items()},
+       **{key: node for key, (node, _) in MIDPOINTS.items()}, **GATES}
+PROBES = tuple(dict.fromkeys([node for _, probes in CLUSTERS.values() for node in probes]
+                             + [node for node, _ in MIDPOINTS.values()] + list(GATES.values())))
+
+# levels are iterated from three below the first whose junctions clamp in the staircase, or
+# below the ceiling where none does
+CLAMPING_AMPS = 1e-6
+BELOW_ONSET = 3
+
+# iteration: the bias may stay this far from settled where it moves the loss by LOSS_DB
+LOSS_DB = 0.015
+SENSITIVITY_DB_PER_VOLT = 2.0
+TOLERANCE_VOLTS = (2e-3, 15e-3)
+NODE_VOLTS = (4e-3, 12e-3)
+JUNCTION_VOLTS = 0.035
+MAX_RUNS = 6
+GROWTH = 10 ** 0.1
+
+
+class BenchError(Exception):
+    """A simulation that failed or a state that did not settle."""
+
+
+def say(text):
+    if "=" in text:
+        raise ValueError("a note must not contain '=', or it would read as a figure")
+    print(text, flush=True)
+
+
+def flat_top(text):
+    """The body of wanswitch_analog as top-level lines, the core's substrate on its own node."""
+    match = re.search(r"(?ims)^\.subckt\s+wanswitch_analog\s+([^\n]*)\n(.*?)^\.ends\b", text)
+    if not match:
+        raise BenchError(f"{TOP} holds no wanswitch_analog")
+    ports = match[1].split()
+    if ports != TOP_PORTS:
+        raise BenchError(f"wanswitch_analog has ports {' '.join(ports)}, expected {' '.join(TOP_PORTS)}")
+    lines, cores = [], 0
+    for line in match[2].splitlines():
+        words = line.split()
+        if words and words[0].lower() == "xcore":
+            if words[1:] != CORE_PINS:
+                raise BenchError(f"unexpected core instance: {line}")
+            words[-2] = "core_vss"
+            line = " ".join(words)
+            cores += 1
+        lines.append(line)
+    if cores != 1:
+        raise BenchError("wanswitch_analog must hold exactly one xcore")
+    return "\n".join(lines) + "\n"
+
+
+def missing_nets(text):
+    """Inner nets of sw_core that the bench sets or probes and the core's netlist lacks."""
+    match = re.search(r"(?ims)^\.subckt\s+sw_core\b(.*?)^\.ends\b", text)
+    if not match:
+        return ["sw_core"]
+    words = set(re.findall(r"[\w\[\]]+", match[1].lower()))
+    inner = [node.split(".", 1)[1] for node in PROBES if node.startswith("xcore.")]
+    return [net for net in inner if net not in words]
+
+
+class Bench:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        missing = missing_nets(self.netlist.read_text())
+        if missing:
+            raise BenchError(f"the core in {self.netlist} has no net {', '.join(missing)}, which the bench sets")
+        self.template = Template(DECK.read_text())
+        (self.folder / "top.spice").write_text(flat_top(TOP.read_text()))
+        self.runs = 0
+        self.nanoseconds = 0.0
+
+    def simulate(self, name, envelope, stop_ns, initial="", analyses=()):
+        deck = self.template.substitute(
+            header=self.header, netlist=self.netlist, envelope=envelope, initial=initial,
+            analyses="\n".join(list(analyses) + [f"tran {STEP} {stop_ns:g}n 0 {STEP}", f"write {name}.raw"]))
+        (self.folder / f"{name}.sp").write_text(deck)
+        with open(self.folder / f"{name}.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log,
+                                  stderr=subprocess.STDOUT)
+        self.runs += 1
+        self.nanoseconds += stop_ns
+        if done.returncode != 0:
+            raise BenchError(f"ngspice failed on {name}.sp (exit {done.returncode}), see {name}.log")
+        try:
+            raw = read(self.folder / f"{name}.raw")
+            t = raw.real("time")
+        except RawError as error:
+            raise BenchError(str(error)) from error
+        if t[-1] < stop_ns * 1e-9 * (1 - 1e-6):
+            raise BenchError(f"{name} stopped at {t[-1] * 1e9:.3f} ns of {stop_ns:g} ns, see {name}.log")
+        return raw
+
+    def network(self):
+        """Slow nodes without the tone, and their response to 1 uA injected at the antenna node."""
+        analyses = ["op", "write dc0.raw all", "alter iinj dc=1e-6", "op", "write dc1.raw all",
+                    "alter iinj dc=0"]
+        self.simulate("network", "0 0 1n 0", 0.1, analyses=analyses)
+        points = []
+        for name in ("dc0", "dc1"):
+            raw = read(self.folder / f"{name}.raw")
+            points.append({key: float(raw.real(f"v({node})")[0]) for key, node in SET.items()})
+        origin = points[0]
+        per_amp = {key: (points[1][key] - origin[key]) / 1e-6 for key in SET}
+        return origin, per_amp
+
+
+def measure(raw, level, cycles):
+    """Loss, rectified current and slow-node means over the last whole cycles of a run."""
+    t = raw.real("time")
+    start, stop = p1db.last_cycles(t, FREQUENCY, cycles)
+    _, amplitudes, _ = fit(t, raw.real("v(ant)"), [FREQUENCY, 2 * FREQUENCY, 3 * FREQUENCY], start, stop)
+    means = {node: p1db.mean(t, raw.real(f"v({node})"), start, stop) for node in PROBES}
+    state = {key: sum(weight * means[node] for node, weight in probes.items())
+             for key, (_, probes) in CLUSTERS.items()}
+    state.update({key: means[node] for key, (node, _) in MIDPOINTS.items()})
+    state.update({key: means[node] for key, node in GATES.items()})
+    inside = (t >= start) & (t <= stop)
+    return {
+        "level": level,
+        "pout": power_dbm(amplitudes[FREQUENCY], LOAD_OHMS),
+        "rectified": -p1db.mean(t, raw.real("i(vbody)"), start, stop),
+        "means": means,
+        "state": state,
+        "lowest": float(min(raw.real("v(xcore.tx_n)")[inside].min(), raw.real("v(ant_n)")[inside].min())),
+    }
+
+
+def targets(origin, per_amp, injection, found):
+    """Mean of every slow node in the settled state that the injection stands for.
+
+    The clusters follow the bias network and the gates their drivers. The tone spreads the
+    means inside the antenna cluster (tx_n sits above ant_n), and each return fed from it
+    through an off stack follows the node that feeds it, by the share of the antenna cluster's
+    rise that the bias network gives the return. Each midpoint sits halfway between its
+    neighbours. The means inside the antenna cluster are taken from the last run, moved with
+    the cluster.
+    """
+    wanted = {key: origin[key] + per_amp[key] * injection for key in CLUSTERS}
+    wanted.update({key: origin[key] for key in GATES})
+    means = {node: found["means"][node] + wanted["ant"] - found["state"]["ant"] for node in ("xcore.tx_n", "ant_n")}
+    for key, node in FED.items():
+        share = (per_amp[key] - per_amp["vb"]) / (per_amp["ant"] - per_amp["vb"])
+        wanted[key] = wanted["vb"] + share * (means[node] - wanted["vb"])
+        means[CLUSTERS[key][0]] = wanted[key]
+    for key, (_, ends) in MIDPOINTS.items():
+        wanted[key] = 0.5 * sum(means[node] for node in ends)
+    return wanted
+
+
+class _Slice:
+    """A raw file cut at a time, so that a step's last cycles are the slice's last cycles."""
+
+    def __init__(self, raw, keep):
+        self.raw, self.keep = raw, keep
+
+    def real(self, name):
+        return self.raw.real(name)[self.keep]
+
+
+def staircase(bench):
+    """Every level from the unloaded bias state, in one run."""
+    points, edges, edge = ["0 0"], [], 0.0
+    for index, level in enumerate(LEVELS):
+        peak = p1db.available_peak(level, SOURCE_OHMS)
+        rise, length = (RAMP_NS, STAIR_FIRST_NS) if index == 0 else (0.1, STAIR_NS)
+        points += [f"{edge + rise:g}n {peak:.6f}", f"{edge + length:g}n {peak:.6f}"]
+        edge += length
+        edges.append(edge)
+    raw = bench.simulate("staircase", " ".join(points), edge)
+    t = raw.real("time")
+    return [measure(_Slice(raw, t <= stop * 1e-9 * (1 + 1e-9)), level, STAIR_CYCLES)
+            for level, stop in zip(LEVELS, edges)]
+
+
+def settle_level(bench, level, origin, per_amp, injection, shift, found):
+    """Iterate one level until its slow nodes receive no net mean current.
+
+    shift is the rise of each slow node's mean over its starting value that the tone brings,
+    and found the run whose node means place the midpoints, both from the level below or the
+    staircase at first.
+    """
+    trials, runs = [], []
+    for attempt in range(MAX_RUNS):
+        wanted = targets(origin, per_amp, injection, found)
+        start = {key: wanted[key] - shift[key] for key in SET}
+        initial = ".ic " + " ".join(f"v({SET[key]})={start[key]:.6f}" for key in SET)
+        envelope = f"0 0 {RAMP_NS:g}n {p1db.available_peak(level, SOURCE_OHMS):.6f}"
+        found = measure(bench.simulate(f"level{level:02d}_{attempt}", envelope, RUN_NS, initial), level, RUN_CYCLES)
+        moved = {key: found["state"][key] - start[key] for key in SET}
+        worst = max(SET, key=lambda key: abs(found["state"][key] - wanted[key]))
+        missed = abs(found["state"][worst] - wanted[worst])
+        trials.append((injection, found["rectified"]))
+        runs.append((found["means"]["vb"], level - found["pout"]))
+        following = p1db.next_injection(trials, per_amp["vb"], JUNCTION_VOLTS)
+        tolerance = p1db.bias_tolerance(runs, LOSS_DB, SENSITIVITY_DB_PER_VOLT, TOLERANCE_VOLTS)
+        node_tolerance = min(max(1.5 * tolerance, NODE_VOLTS[0]), NODE_VOLTS[1])
+        found.update(injection=injection, start=start, attempt=attempt + 1,
+                     error_volts=abs(following - injection) * per_amp["vb"], missed_volts=missed)
+        say(f"  {level:2d} dBm run {attempt + 1}: injected {injection * 1e6:7.3f} uA, rectified "
+            f"{found['rectified'] * 1e6:7.3f} uA, loss {level - found['pout']:.3f} dB, vb {found['means']['vb']:.4f} V, "
+            f"bias off by {found['error_volts'] * 1e3:.1f} mV of {tolerance * 1e3:.1f}, {worst} by {missed * 1e3:.1f} mV "
+            f"of {node_tolerance * 1e3:.1f}")
+        if found["error_volts"] < tolerance and missed < node_tolerance:
+            return found, moved
+        injection, shift = following, moved
+    raise BenchError(f"{level} dBm did not settle in {MAX_RUNS} runs")
+
+
+def first_guess(step, per_amp, settled):
+    """Injection to start a level from: the level below grown by a dB, or the staircase where
+    the junctions clamp hard."""
+    guess = GROWTH * settled[-1]["injection"] if settled else 0.0
+    if step["rectified"] > CLAMPING_AMPS:
+        guess = max(guess, p1db.next_injection([(0.0, step["rectified"])], per_amp["vb"], JUNCTION_VOLTS))
+    return guess
+
+
+def sweep(bench, every_level=False):
+    origin, per_amp = bench.network()
+    say(f"bias network: vb {origin['vb']:.4f} V, {per_amp['vb'] / 1e3:.0f} kohm to vb and "
+        f"{per_amp['ant'] / 1e3:.0f} kohm to the antenna node from an injection there")
+    unsettled = staircase(bench)
+    clamping = [index for index, step in enumerate(unsettled) if step["rectified"] > CLAMPING_AMPS]
+    onset = clamping[0] if clamping else len(unsettled)
+    first = max(onset - BELOW_ONSET, 0)
+    if every_level:
+        first = 0
+    settled, shift, found = [], None, None
+    for index, step in enumerate(unsettled):
+        if index < first:
+            settled.append(dict(step, injection=0.0, attempt=0))
+            continue
+        if shift is None:
+            shift = {key: step["state"][key] - origin[key] for key in SET}
+            found = step
+        else:
+            shift = {key: GROWTH * value for key, value in shift.items()}
+        result, shift = settle_level(bench, step["level"], origin, per_amp, first_guess(step, per_amp, settled),
+                                     shift, found)
+        settled.append(result)
+        found = result
+    return {"origin": origin, "per_amp": per_amp, "settled": settled, "unsettled": unsettled}
+
+
+def main(argv):
+    if argv not in ([], ["--every-level"]):
+        print("usage: python -m wanswitch.settled [--every-level]", file=sys.stderr)
+        return 2
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"wanswitch.settled: {error.args[0]} is not set", file=sys.stderr)
+        print("p1db_dbm = failed")
+        return 1
+    try:
+        bench = Bench(folder, header, netlist)
+        record = sweep(bench, every_level=bool(argv))
+        settled, unsettled = record["settled"], record["unsettled"]
+        point, reached = p1db.compression_point([step["level"] for step in settled],
+                                                [step["pout"] for step in settled])
+    except (BenchError, RawError, FitError, OSError, ValueError) as error:
+        print(f"wanswitch.settled: {error}", file=sys.stderr)
+        print("p1db_dbm = failed")
+        return 1
+
+    for step, before in zip(settled, unsettled):
+        how = f"settled in {step['attempt']} runs" if step["attempt"] else "below the clamping onset"
+        say(f"{step['level']:2d} dBm: loss {step['level'] - step['pout']:.3f} dB settled, "
+            f"{before['level'] - before['pout']:.3f} dB stepped, rectified {step['rectified'] * 1e6:6.3f} uA, "
+            f"vb {step['means']['vb']:.4f} V, lowest {step['lowest']:.3f} V, {how}")
+    (Path(folder) / "settled.json").write_text(json.dumps(record, indent=1))
+    say(f"{bench.runs} simulations, {bench.nanoseconds:.1f} ns in all")
+    if not reached:
+        say(f"no 1 dB compression up to {point:+.0f} dBm available, so the ceiling is printed")
+    print(f"p1db_dbm = {point:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
