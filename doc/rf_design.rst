@@ -216,6 +216,8 @@ there and -84.10 dBc in the bench's window, with floors of -121.5 and
 a floor of -86.0 dBc, because the gate network's response to the ripple's
 start has not decayed by then.
 
+The p1db bench and its validation are described in "Settled P1dB".
+
 ``make sp CORNER=ss_hot MODE=tx VIEW=ext`` runs sp_tx through signoff and
 prints insertion loss, isolation and S11 at 2.402, 2.441 and 2.480 GHz,
 tagged with the view that was simulated (``VIEW=sch`` for the schematic).
