@@ -25,26 +25,7 @@ The switch is built from sg13_hv_nmos stacks on the grounded substrate. No negat
 
 ## Results
 
-Every figure below comes from `bash .ci/run` in a fresh clone of commit 22d7c48 (its `signoff run signoff/wanswitch.toml`), with the schematic netlists and estimated wire loads (no layout is extracted yet). The RF rows ran the .sp, P1dB and ripple benches at all four corners, the system bench ran at every corner with VDD33 at 3.0 and 3.6 V, and the detector threshold ran 20 fixed-seed mismatch samples at tt.
-
-| figure | limit | worst | corner | view |
-|---|---|---|---|---|
-| insertion loss TX to ANT, worst in band | 1.8 dB max | 1.69 dB | ss_hot | schematic |
-| insertion loss ANT to RX, worst in band | 1.8 dB max | 1.69 dB | ss_hot | schematic |
-| isolation to the off throw, worst in band | 25 dB min | 55.9 dB | ss_hot | schematic |
-| antenna S11, worst in band, both modes | -10 dB max | -24.9 dB | ss_cold | schematic |
-| TX input P1dB at 2.441 GHz | +12 dBm min | no 1 dB compression up to +16 dBm, the sweep ceiling (printed as 16) | every corner | schematic |
-| ripple sideband, 20 mV at 10 MHz on VDD33 | -60 dBc max | -75.9 dBc | ss_hot | schematic |
-| ripple sideband, 20 mV at 10 MHz on VDD12 | -60 dBc max | -139.6 dBc | ss_hot | schematic |
-| wake-up to loss within 0.2 dB of final | 20 us max | 2.60 us | ss_hot | schematic |
-| whole-circuit function errors | 0 | 0 | every corner, VDD33 3.0 and 3.6 V | schematic |
-| detector threshold, 20 mismatch samples | 80 to 97% | 85.5 to 88.8% | tt | schematic |
-| detector start-up | 5 us max | 0.46 us | ss_hot, VDD33 3.0 V | schematic |
-| total active current | 30 uA max | not measured, see below | tt | schematic |
-| power-down current (stretch) | 100 nA max | not measured, see below | ff_hot | schematic |
-| model agreement, IIP3 (stretch) | 0.2 dB max, +25 dBm min | not built | | model |
-
-The current bench, which runs the synthesised sequencer as kit cells at transistor level, stopped with "timestep too small" on the clock path in that run (2.9 us at tt, 1.1 us at ff_hot), so neither current was measured. The settings tried and where each stopped are in the design-failure note "Current bench run time and convergence". The open items, with their reasons, are listed in signoff/pending.
+RESULTS_PLACEHOLDER
 
 ## Set-up
 
@@ -56,23 +37,27 @@ The tests alone, once the build exists:
 
     make test
 
-`make test` runs the pytest suite of the measurement code and then `signoff run signoff/wanswitch.toml`. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+`make test` runs the pytest suite of the measurement code and then `signoff run` on signoff/sw_core.toml (the drawn core on its own) and on signoff/wanswitch.toml (every row of the specification). The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make netlist` | exports every xschem cell, one after another, and the top netlist into build/netlist |
-| `make build` | netlists, the d_cosim library of the sequencer and its gate-level netlist |
-| `make sp CORNER=ss_hot MODE=tx VIEW=sch` | runs the .sp bench and prints insertion loss, isolation and S11 at 2.402, 2.441 and 2.480 GHz, tagged with the view |
-| `make p1db MODE=tx CORNER=tt` | steps a 2.441 GHz tone from 0 to +16 dBm in transient and prints the input P1dB |
+| `make layout` | draws the switch core with its KLayout script into build/gds/sw_core.gds and renders doc/sw_core_layout.png |
+| `make extract` | runs `signoff extract` on the drawn core (Magic, capacitance only) into build/extracted/sw_core.spice |
+| `make build` | netlists, layout, the d_cosim library of the sequencer and its gate-level netlist |
+| `make sp CORNER=ss_hot MODE=tx VIEW=ext` | runs the .sp bench and prints insertion loss, isolation and S11 at 2.402, 2.441 and 2.480 GHz, tagged with the view (`sch` or `ext`) |
+| `make p1db MODE=tx CORNER=tt VIEW=ext` | settled TX compression at 2.441 GHz, every level from 0 to +16 dBm in its settled bias state |
+| `make p1db-validate` | the settled P1dB at ss_hot against every level iterated and 1000 ns direct runs, outside CI (about 42 core-minutes) |
 | `make ripple CORNER=tt` | puts 20 mV peak at 10 MHz on each supply under a 0 dBm carrier and prints the sidebands |
 | `make wake CORNER=ss_cold` | releases power-down with a 32 MHz bench clock in the system bench and prints the time until insertion loss is within 0.2 dB of its final value |
 | `make detector` | detector threshold over 20 mismatch samples and detector start-up at every corner |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 | `make rtl-test` | lints the sequencer and runs its directed test in Icarus |
-| `make test` | pytest, then the whole sign-off |
+| `make test` | pytest, then the whole sign-off of signoff/sw_core.toml and signoff/wanswitch.toml |
 
-`make layout`, `make extract`, `make model` and `make datasheet` do not exist yet, because the parts behind them are not built.
+`make model` and `make datasheet` do not exist yet, because the behavioural model and the datasheet are not built.
 
 ## Tools
 
@@ -82,8 +67,10 @@ The tests alone, once the build exists:
 | IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT` | device models, symbols, standard cells and Liberty |
 | ngspice 45 with OSDI and XSPICE | every bench, d_cosim for the sequencer |
 | xschem | schematics and netlists |
+| KLayout | the drawn switch core, from the kit's PCells |
+| Magic and netgen | extraction and LVS, through signoff |
 | Verilator and Icarus Verilog | the sequencer in d_cosim and its directed test |
-| Yosys | the gate-level sequencer for the current bench |
+| Yosys | the gate-level sequencer for the current bench, with fanout trees within the Liberty's limit |
 | Python 3.11 | measurement code, with the pinned packages of requirements.txt (scikit-rf, spicelib, NumPy, SciPy, pytest) |
 
 ## Layout of the repository
@@ -91,6 +78,8 @@ The tests alone, once the build exists:
 | folder | contents |
 |---|---|
 | xschem/ | one schematic and symbol per cell, and the top wanswitch_analog |
+| layout/ | the KLayout script of the switch core and its picture script |
+| crossings/ | the configuration of the crossing corners |
 | models/ | the lumped model of the kit's inductor |
 | benches/ | ngspice decks, one per bench, and the sequencer includes |
 | rtl/, tb/, synth/ | the sequencer, its directed test and its synthesis script |
