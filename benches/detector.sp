@@ -27,7 +27,7 @@ xdut ant tx rx tx_on rx_on bias_en pre ready vdd33 vdd12 0 wanswitch_analog
 .save v(vdd12) v(ready) v(xdut.vb) v(xdut.xbias.tap)
 
 .control
-tran 20n 160u 0 200n
+tran 20n 160u 0 1u
 
 * vb is within about 0.5% of final at 160 us, and the tap carries a third of that error
 let half = 0.5 * v(vdd12)[0]

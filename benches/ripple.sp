@@ -36,16 +36,16 @@ rrx rx 0 50
 * the floor run first, then VDD33 and VDD12 in turn
 .control
 set num_threads=1
-tran 25p 350n 0 25p
+tran 25p 150n 0 25p
 write ripple_floor.raw v(ant)
 alterparam ripple33=20m
 reset
-tran 25p 350n 0 25p
+tran 25p 150n 0 25p
 write ripple_vdd33.raw v(ant)
 alterparam ripple33=0
 alterparam ripple12=20m
 reset
-tran 25p 350n 0 25p
+tran 25p 150n 0 25p
 write ripple_vdd12.raw v(ant)
 .endc
 .end

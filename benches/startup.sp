@@ -14,9 +14,9 @@ r_tx tx 0 50
 r_rx rx 0 50
 
 * bias and precharge rise together and the precharge ends 2 us later, as in the wake sequence
-v_bias_en bias_en_a 0 pwl(0 0 4u 0 4.05u {vdd12})
+v_bias_en bias_en_a 0 pwl(0 0 2u 0 2.05u {vdd12})
 x_buf_bias bias_en bias_en_a vdd12 0 sg13g2_buf_1
-v_pre pre_a 0 pwl(0 0 4u 0 4.05u {vdd12} 6u {vdd12} 6.05u 0)
+v_pre pre_a 0 pwl(0 0 2u 0 2.05u {vdd12} 4u {vdd12} 4.05u 0)
 x_buf_pre pre pre_a vdd12 0 sg13g2_buf_1
 v_low low_a 0 0
 x_buf_tx tx_on low_a vdd12 0 sg13g2_buf_1
@@ -28,14 +28,14 @@ xdut ant tx rx tx_on rx_on bias_en pre ready vdd33 vdd12 0 wanswitch_analog
 .save v(vdd33) v(xdut.en33) v(xdut.xdet.ref_s)
 
 .control
-tran 5n 14u
+tran 5n 8u
 
 let half = 0.5 * v(vdd33)[length(v(vdd33)) - 1]
 let t_en = -1
 let v_final = -1
 let t_ref = -1
 meas tran t_en when v(xdut.en33)=$&half rise=1
-meas tran v_final avg v(xdut.xdet.ref_s) from=12u to=14u
+meas tran v_final avg v(xdut.xdet.ref_s) from=6u to=8u
 if t_en <= 0 or v_final <= 0
   echo "t_us = -1"
   quit 1

@@ -258,7 +258,7 @@ switch core's real load. ``threshold_pct`` is ``vb`` at the rising edge of
 0.2% higher than with the tap taken at 250 us.
 
 The start-up testbench ramps both supplies from 0 V in 1 us and raises bias
-and precharge together at 4 us, as the sequencer does. ``t_us`` runs from
+and precharge together at 2 us, as the sequencer does, and ends the run at 8 us. ``t_us`` runs from
 ``en33`` crossing half of VDD33 to the last rising crossing of 90% of the
 final reference current, taken as 90% of the final voltage on ``ref_s``,
 because the enable edge couples a short spike into that node.

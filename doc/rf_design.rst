@@ -201,20 +201,33 @@ sp_rx     2 TX and 3 RX, 50 ohm. The post reads the raw file with
           scikit-rf, refuses a network whose off throw passes at least as
           much as its on throw, prints the worst value in band and writes
           a Touchstone file beside the raw file.
-ripple    three transients of 350 ns with a 25 ps step limit at reltol
+ripple    three transients of 150 ns with a 25 ps step limit at reltol
           1e-3 (no ripple, 20 mV at 10 MHz on VDD33, then on VDD12) under
           a 0 dBm carrier. DC, the carrier, its second and third harmonics,
-          both sidebands and the 10 MHz term are fitted at ANT over 250 to
-          350 ns. The run without ripple must read below -80 dBc or the
+          both sidebands and the 10 MHz term are fitted at ANT over 50 to
+          150 ns. The run without ripple must read below -80 dBc or the
           post fails.
 ========= ==================================================================
 
-The ripple window was checked against a run of 800 ns fitted over 600 to
-800 ns at tt on the extracted core: the VDD33 sideband read -84.06 dBc
-there and -84.10 dBc in the bench's window, with floors of -121.5 and
--119.6 dBc. A window of 200 to 300 ns at a 40 ps step read -75.2 dBc with
-a floor of -86.0 dBc, because the gate network's response to the ripple's
-start has not decayed by then.
+The ripple window was checked against longer runs on the extracted core.
+At tt a run of 800 ns fitted over 600 to 800 ns read -84.06 dBc for the
+VDD33 sideband. The 350 ns runs of the sign-off run at commit 050ad26 read,
+fitted over three windows of the same runs:
+
+========= ============ ============ ============ ====================
+corner    250-350 ns   100-200 ns   50-150 ns    floor, 50-150 ns
+========= ============ ============ ============ ====================
+tt        -84.10       -83.95       -84.13       -118.1
+ss_hot    -78.80       -78.79       -78.75       -117.5
+ss_cold   -83.60       -83.47       -83.56       -117.2
+ff_hot    -82.83       -82.73       -82.80       -118.3
+========= ============ ============ ============ ====================
+
+The gate network's response to the ripple's start has decayed by 50 ns,
+so the bench stops at 150 ns. The step limit must stay at 25 ps: at 50 ps
+the floor rose to -73 dBc at tt and -77 dBc at ss_hot, above the sidebands
+themselves, and an earlier window of 200 to 300 ns read -75.2 dBc at a
+40 ps step for the same reason.
 
 The p1db bench and its validation are described in "Settled P1dB".
 

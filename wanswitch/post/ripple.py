@@ -5,7 +5,7 @@ from ..tones import FitError, fit, worst_sideband_dbc
 FIGURES = ("sideband_vdd33_dbc", "sideband_vdd12_dbc")
 CARRIER = 2.441e9
 RIPPLE = 10e6
-WINDOW = (250e-9, 350e-9)
+WINDOW = (50e-9, 150e-9)
 FLOOR_DBC = -80.0
 
 
