@@ -255,7 +255,7 @@ and both throws off, so ``vb`` charges through the series resistor into the
 switch core's real load. ``threshold_pct`` is ``vb`` at the rising edge of
 ``ready`` as a share of the tap voltage at 160 us, when ``vb`` is within about
 0.5% of final and the tap within a third of that. At tt the threshold reads
-0.2% higher than with the tap taken at 250 us.
+0.2% higher than with the tap taken at 250 us. A step limit of 1 us reads 87.651% on sample 1 at tt against 87.652% with 200 ns, in 428 points against 1,045.
 
 The start-up testbench ramps both supplies from 0 V in 1 us and raises bias
 and precharge together at 2 us, as the sequencer does, and ends the run at 8 us. ``t_us`` runs from

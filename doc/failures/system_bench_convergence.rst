@@ -2,8 +2,8 @@ System bench convergence at ss_cold
 ===================================
 
 With the sequencer's clock held off its gate latch in OFF, the system bench
-stopped with "timestep too small" at ss_cold (VDD33 at 3.0 and 3.6 V both
-ran at 3.0 V there), 2 ns after the bias driver turned off at the end of
+stopped with "timestep too small" at ss_cold with VDD33 at 3.0 V (both the
+corner run and its VDD33 = 3.0 V run), 2 ns after the bias driver turned off at the end of
 DOWN (6.98 us), while the other eleven runs passed. The bench used trap at
 reltol 3e-3 and a pulse clock with 0.2 ns edges.
 
