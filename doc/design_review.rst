@@ -66,7 +66,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - serious
      - A series rppd of about three times the tap's Thevenin resistance between the tap and vb. The filter, RF feeds and precharge stay on the vb side. The threshold becomes about 87% of final.
      - detector bench (threshold_pct)
-     - met on the schematic: 85.5 to 88.8% over 20 samples
+     - met: 85.7 to 89.0% over 20 samples (run of commit cf2ad0e)
    * - S2
      - MODE and PD reached the state logic and the clock gate unsynchronised. A MODE edge at a clock edge could move the state to BREAK while the counter missed its clear, giving 31 ns of dead time instead of 500 ns.
      - serious
@@ -100,9 +100,9 @@ The plan was reviewed before design work by readers who had no part in it, worki
    * - L4
      - A CI run of the first landing took 123 core-minutes, over the 100 core-minutes that a 2-core machine allows within its time limit.
      - serious
-     - Each bench was trimmed to what it judges: system-bench bursts only where judged, 10 ns bursts on two in-band tones, a shorter sequence, trap at reltol 3e-3; ripple at a 25 ps step with a 100 ns window after 250 ns, checked against an 800 ns run; a 160 us detector run; a converging current bench.
-     - core-minutes of each bench in the README, from the sign-off run
-     - see the README
+     - Each bench was trimmed to what it judges: system-bench bursts only where judged (twelve 10 ns bursts on two in-band tones), a smooth clock and trap at reltol 2e-3; ripple at a 25 ps step with a 100 ns window after 50 ns, checked against 350 and 800 ns runs; a 160 us detector run at a 1 us step limit; an 8 us start-up run; a converging current bench.
+     - fresh-clone run of ``.ci/run`` on two cores, core-minutes of each bench in the README
+     - missed: 129 core-minutes on two cores at commit cf2ad0e, listed in signoff/pending with its attempts in "CI time over budget"
    * - L5
      - The current bench gave no figure: the clock-gate cell drove all 31 flip-flop clock pins, far beyond the Liberty's fanout limit of 8, and the run stopped with timestep too small.
      - serious

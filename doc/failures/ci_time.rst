@@ -1,0 +1,35 @@
+CI time over budget
+===================
+
+CI must stay under 100 core-minutes, because a later machine may have only
+two cores and 120 minutes. Three measured runs of `.ci/run` in a fresh clone
+missed it:
+
+========== ============== =========== ====== =======================================
+commit     cores          core-min    wall   largest benches, core-minutes
+========== ============== =========== ====== =======================================
+22d7c48    8              123         19 min system 69, ripple 30, current 15 (stopped)
+050ad26    8              192         30 min system 73, ripple 44, current 34, p1db 27
+cf2ad0e    2 (taskset)    129         66 min system 50, current 27, p1db 19, ripple 15
+========== ============== =========== ====== =======================================
+
+The second run carried the drawn core, the settled P1dB and a current bench
+that converges, and its runs slowed each other by about half on eight
+cores. The third cut the ripple runs from 350 to 150 ns (the sidebands read
+within 0.05 dB of the longer window at every corner), the start-up run from
+14 to 8 us and the detector's step limit to 1 us, and cut the system bench
+to twelve bursts with a smooth clock. The system bench gained less than
+expected, because the trap method had to go to reltol 2e-3 to pass the
+power-down at ss_cold (see "System bench convergence at ss_cold").
+
+What was tried and did not help: a 50 ps ripple step raised the floor to
+-73 dBc; a 10 ps step in the p1db bench showed false rectified current from
+5 dBm and did not settle; a smooth or sine clock in the current bench
+stopped with timestep too small 10 to 45 ns after PD fell, with trap and
+with gear, and added 49 nA of shunt current to pd_na with rshunt.
+
+The remaining cost sits in two benches whose step count is set by the
+32 MHz clock: the system bench (12 runs of about 12,500 points on the
+extracted core) and the current bench (two runs of about 5,800 points with
+the gate-level sequencer). The next step is to cut the clock's cost in the
+current bench and the system bench's points per burst.

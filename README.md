@@ -25,7 +25,46 @@ The switch is built from sg13_hv_nmos stacks on the grounded substrate. No negat
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure below comes from `bash .ci/run` in a fresh clone of commit cf2ad0e, run on two cores (`taskset -c 0,1`), with its `signoff run` on both configurations. The switch core is the drawn and extracted layout (capacitance only) in every bench; ant_l, the drivers, the bias, the detector and the sequencer stay schematic, which is why signoff's own table tags the rows "schematic". The RF and ripple rows ran at all four corners, the system bench at every corner with VDD33 at 3.0 and 3.6 V, and the detector threshold over 20 fixed-seed mismatch samples at tt. signoff/sw_core.toml ended SIGNOFF PASS and signoff/wanswitch.toml SIGNOFF OPEN, with only the rows of signoff/pending open.
+
+| figure | limit | worst | corner | view |
+|---|---|---|---|---|
+| insertion loss TX to ANT, worst in band | 1.8 dB max | 1.57 dB | ss_hot | extracted core |
+| insertion loss ANT to RX, worst in band | 1.8 dB max | 1.57 dB | ss_hot | extracted core |
+| isolation to the off throw, worst in band, both modes | 25 dB min | 43.8 dB | ss_hot | extracted core |
+| antenna S11, worst in band, both modes | -10 dB max | -19.4 dB | ss_cold | extracted core |
+| TX input P1dB at 2.441 GHz, settled bias | +12 dBm min | no 1 dB compression up to +16 dBm, the sweep ceiling (printed as 16) | every corner | extracted core |
+| ripple sideband, 20 mV at 10 MHz on VDD33 | -60 dBc max | -78.7 dBc | ss_hot | extracted core |
+| ripple sideband, 20 mV at 10 MHz on VDD12 | -60 dBc max | -109.5 dBc | tt | extracted core |
+| wake-up to loss within 0.2 dB of final | 20 us max | 2.50 us | tt, ff_hot | extracted core |
+| whole-circuit function errors | 0 | 0 | every corner, VDD33 3.0 and 3.6 V | extracted core |
+| detector threshold, 20 mismatch samples | 80 to 97% | 85.7 to 89.0% | tt | schematic |
+| detector start-up | 5 us max | 0.46 us | ss_hot, VDD33 3.0 V | schematic |
+| total active current | 30 uA max | 13.3 uA | tt | extracted core |
+| power-down current (stretch) | 100 nA max | 1661 nA, missed | ff_hot | extracted core |
+| isolation of the core alone (sw_core.toml) | 25 dB min | 44.7 dB | ss_hot | layout |
+| model agreement, IIP3 (stretch) | 0.2 dB max, +25 dBm min | not built | | model |
+
+The power-down current is almost all leakage of the sequencer's kit cells on VDD12 at 85 C (1632 nA), see doc/failures/seq_leakage_ff_hot.rst. The open items, with their reasons, are in signoff/pending.
+
+### CI time
+
+The same run took 66 minutes on two cores and 129 core-minutes (user and system time of the whole `.ci/run`), over the 100 core-minutes that CI allows, so the budget is an open item (doc/failures/ci_time.rst). The bench figures below are the CPU time of each bench's ngspice and post-processing processes in that run, sampled every 2 s; the rest is the build, the venv, pytest, and the sign-off of sw_core (DRC, LVS, extraction and the core bench).
+
+| bench | runs | core-minutes |
+|---|---|---|
+| system | 12 | 49.8 |
+| current | 2 | 26.8 |
+| p1db | 4 | 19.3 |
+| ripple | 4 | 15.1 |
+| detector | 20 | 2.9 |
+| startup | 8 | 2.2 |
+| sp_tx, sp_rx | 8 | under 0.5, each run shorter than the sampling |
+| fault_circuit (sp_tx at four corners) | 4 | 0.2 |
+| build, venv, pytest and sw_core.toml | | about 13 |
+| whole `.ci/run` | | 129.4 |
+
+On all eight cores of this machine the run before these cuts (commit 050ad26) took 192 core-minutes in 30 minutes, because eight ngspice runs at once slow each other by about half.
 
 ## Set-up
 
