@@ -64,7 +64,7 @@ The same run took 66 minutes on two cores and 129 core-minutes (user and system 
 | build, venv, pytest and sw_core.toml | | about 13 |
 | whole `.ci/run` | | 129.4 |
 
-On all eight cores of this machine the run before these cuts (commit 050ad26) took 192 core-minutes in 30 minutes, because eight ngspice runs at once slow each other by about half.
+On all eight cores of this machine a fresh-clone run of commit f0fbc29 (the same benches) took 22 minutes and 132 core-minutes, and the run before these cuts (commit 050ad26) took 192 core-minutes in 30 minutes, because eight ngspice runs at once slow each other.
 
 ## Set-up
 
