@@ -223,11 +223,12 @@ ss_cold   -83.60       -83.47       -83.56       -117.2
 ff_hot    -82.83       -82.73       -82.80       -118.3
 ========= ============ ============ ============ ====================
 
-The gate network's response to the ripple's start has decayed by 50 ns,
-so the bench stops at 150 ns. The step limit must stay at 25 ps: at 50 ps
-the floor rose to -73 dBc at tt and -77 dBc at ss_hot, above the sidebands
-themselves, and an earlier window of 200 to 300 ns read -75.2 dBc at a
-40 ps step for the same reason.
+The 50 to 150 ns window reads within 0.05 dB of the latest window at every
+corner, so the bench stops at 150 ns. The step limit must stay at 25 ps: at
+50 ps the floor rose to -73 dBc at tt and -77 dBc at ss_hot, above the
+sidebands themselves. An earlier window of 200 to 300 ns read -75.2 dBc at
+a 40 ps step with a floor of -86.0 dBc, so the step, not the window, set
+that figure.
 
 The p1db bench and its validation are described in "Settled P1dB".
 

@@ -26,7 +26,7 @@ What was tried and did not help: a 50 ps ripple step raised the floor to
 -73 dBc; a 10 ps step in the p1db bench showed false rectified current from
 5 dBm and did not settle; a smooth or sine clock in the current bench
 stopped with timestep too small 10 to 45 ns after PD fell, with trap and
-with gear, and added 49 nA of shunt current to pd_na with rshunt.
+with gear, and rshunt 1e12 added 49 nA of shunt current to pd_na at tt.
 
 The remaining cost sits in two benches whose step count is set by the
 32 MHz clock: the system bench (12 runs of about 12,500 points on the

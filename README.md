@@ -38,8 +38,8 @@ Every figure below comes from `bash .ci/run` in a fresh clone of commit cf2ad0e,
 | ripple sideband, 20 mV at 10 MHz on VDD12 | -60 dBc max | -109.5 dBc | tt | extracted core |
 | wake-up to loss within 0.2 dB of final | 20 us max | 2.50 us | tt, ff_hot | extracted core |
 | whole-circuit function errors | 0 | 0 | every corner, VDD33 3.0 and 3.6 V | extracted core |
-| detector threshold, 20 mismatch samples | 80 to 97% | 85.7 to 89.0% | tt | schematic |
-| detector start-up | 5 us max | 0.46 us | ss_hot, VDD33 3.0 V | schematic |
+| detector threshold, 20 mismatch samples | 80 to 97% | 85.7 to 89.0% | tt | extracted core |
+| detector start-up | 5 us max | 0.46 us | ss_hot, VDD33 3.0 V | extracted core |
 | total active current | 30 uA max | 13.3 uA | tt | extracted core |
 | power-down current (stretch) | 100 nA max | 1661 nA, missed | ff_hot | extracted core |
 | isolation of the core alone (sw_core.toml) | 25 dB min | 44.7 dB | ss_hot | layout |
@@ -49,7 +49,7 @@ The power-down current is almost all leakage of the sequencer's kit cells on VDD
 
 ### CI time
 
-The same run took 66 minutes on two cores and 129 core-minutes (user and system time of the whole `.ci/run`), over the 100 core-minutes that CI allows, so the budget is an open item (doc/failures/ci_time.rst). The bench figures below are the CPU time of each bench's ngspice and post-processing processes in that run, sampled every 2 s; the rest is the build, the venv, pytest, and the sign-off of sw_core (DRC, LVS, extraction and the core bench).
+The same run took 66 minutes on two cores and 129 core-minutes (user and system time of the whole `.ci/run`), over the 100 core-minutes that CI allows, so the budget is an open item (doc/failures/ci_time.rst). The bench figures below are the CPU time of each bench's ngspice and post-processing processes in that run, read from /proc every 2 s by a short script outside the project, so runs shorter than 2 s are missed; the rest is the build, the venv, pytest, and the sign-off of sw_core (DRC, LVS, extraction and the core bench).
 
 | bench | runs | core-minutes |
 |---|---|---|
