@@ -5,9 +5,11 @@ wanswitch ripple: TX mode, 0 dBm carrier at 2.441 GHz, 20 mV peak at 10 MHz on e
 .param fcarrier=2.441g fripple=10meg
 .param ripple33=0 ripple12=0
 
-* coarser than the header: the 25 ps step limit sets the step, and the floor run shows the
-* numerical floor
-.option reltol=1e-3
+* coarser than the header: the 50 ps step limit sets the step, and the floor run shows the
+* numerical floor. At tt, gear at a 25 ps step and trap at 50 ps give sidebands within 0.15 dB
+* on VDD33 and floors of -118 and -112 dBc; trap at 50 ps takes about half the iterations. The
+* fit of the third harmonic needs a step under 55 ps
+.option reltol=1e-3 method=trap
 
 vdd33 vdd33 0 dc {vdd} sin({vdd} {ripple33} {fripple})
 vdd12 vdd12 0 dc {vdd12} sin({vdd12} {ripple12} {fripple})
@@ -36,16 +38,16 @@ rrx rx 0 50
 * the floor run first, then VDD33 and VDD12 in turn
 .control
 set num_threads=1
-tran 25p 150n 0 25p
+tran 50p 150n 0 50p
 write ripple_floor.raw v(ant)
 alterparam ripple33=20m
 reset
-tran 25p 150n 0 25p
+tran 50p 150n 0 50p
 write ripple_vdd33.raw v(ant)
 alterparam ripple33=0
 alterparam ripple12=20m
 reset
-tran 25p 150n 0 25p
+tran 50p 150n 0 50p
 write ripple_vdd12.raw v(ant)
 .endc
 .end

@@ -1,20 +1,20 @@
-* sequencer RTL in d_cosim, with kit buffers on every pin
+* sequencer RTL in d_cosim, with kit buffers on every pin but clk, which is a digital
+* node from the bench's clock: an analog clock would set the bench's step
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .subckt seq_rtl clk rst_n pd mode ready_in bias_en pre tx_on rx_on ready vdd12 vss
 
 * input buffers
-xbuf_clk      clk_b      clk      vdd12 vss sg13g2_buf_1
 xbuf_rst_n    rst_n_b    rst_n    vdd12 vss sg13g2_buf_1
 xbuf_pd       pd_b       pd       vdd12 vss sg13g2_buf_1
 xbuf_mode     mode_b     mode     vdd12 vss sg13g2_buf_1
 xbuf_ready_in ready_in_b ready_in vdd12 vss sg13g2_buf_1
 
-aadc [clk_b rst_n_b pd_b mode_b ready_in_b] [clk_d rst_n_d pd_d mode_d ready_in_d] seq_adc
+aadc [rst_n_b pd_b mode_b ready_in_b] [rst_n_d pd_d mode_d ready_in_d] seq_adc
 
 * d_cosim lists vector bits from the most significant, as in the wrapper's
 * in = {ready_in, mode, pd, rst_n, clk} and out = {ready, rx_on, tx_on, pre, bias_en}
-acore [ready_in_d mode_d pd_d rst_n_d clk_d] [ready_d rx_on_d tx_on_d pre_d bias_en_d] seq_core
+acore [ready_in_d mode_d pd_d rst_n_d clk] [ready_d rx_on_d tx_on_d pre_d bias_en_d] seq_core
 
 adac [bias_en_d pre_d tx_on_d rx_on_d ready_d] [bias_en_a pre_a tx_on_a rx_on_a ready_a] seq_dac
 

@@ -18,26 +18,29 @@ vdd12 vdd12 0 pwl(0 0 0.15u {vdd12} 0.55u {vdd12} 0.7u 0 1.1u 0 1.25u {vdd12})
 vrst rst_src 0 pwl(0 0 1.35u 0 1.352u {vdd12})
 vpd pd_src 0 pwl(0 {vdd12} 1.5u {vdd12} 1.502u 0 6.4u 0 6.402u {vdd12})
 vmode mode_src 0 pwl(0 {vdd12} 4.85u {vdd12} 4.852u 0)
-* smooth clock, about 0.3 ns edges, with no breakpoints: a pulse source's four a cycle cost
-* about 37 steps a cycle. The edges are not resolved and time the sequencer to within one step,
-* at most 2 ns, far inside the 0.25 us that the bursts resolve. With a 10 ns step limit the run
-* stopped with timestep too small in the VDD33-first ramp at ff_hot
-bclk clk_src 0 v = {vdd12} / 2 * (1 + tanh(40 * sin(2 * pi * 32e6 * (time - 7.8125n))))
+* digital 32 MHz clock into the sequencer's d_cosim; the clock reaches no analog block. At tt
+* the smooth analog clock through kit buffers, held to a 2 ns step, took 65835 iterations; this
+* clock took 35256 at a 2 ns step limit and 29666 at 8 ns, with the settled TX and RX loss
+* within 0.001 dB of the smooth clock's at tt and ss_cold
+vosc osc_cntl 0 dc 1
+aclk osc_cntl clk clk_osc
+.model clk_osc d_osc(cntl_array=[0 2] freq_array=[32e6 32e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1p fall_delay=1p)
 xbuf_rst rst_n rst_src vdd12 0 sg13g2_buf_1
 xbuf_pd pd pd_src vdd12 0 sg13g2_buf_1
 xbuf_mode mode mode_src vdd12 0 sg13g2_buf_1
-xbuf_clk clk clk_src vdd12 0 sg13g2_buf_2
 
 * macro: analog blocks and the sequencer
 xana ant tx rx tx_on rx_on bias_en pre ready_in vdd33 vdd12 0 wanswitch_analog
 xseq clk rst_n pd mode ready_in bias_en pre tx_on rx_on ready vdd12 0 seq_rtl
 cready ready 0 20f
 
-* 10 ns tone bursts every 0.25 us where they are judged: from the end of the precharge
-* to past READY, after the mode change, and in power-down. The two tones sit 83.5 MHz
-* apart, so the fit over the last 6.5 ns of each burst spans over half a beat
-vwake wake 0 pulse(0 1 3.5u 2n 2n 10n 250n 6)
-vchange change 0 pulse(0 1 5.25u 2n 2n 10n 250n 5)
+* 10 ns tone bursts every 0.25 us where they are judged: four from 0.25 us after the end of
+* the precharge to past READY, four from the first after the break to past READY in RX, and
+* one in power-down. The two tones sit 83.5 MHz apart, so the fit over the last 6.5 ns of each
+* burst spans over half a beat
+vwake wake 0 pulse(0 1 3.75u 2n 2n 10n 250n 4)
+vchange change 0 pulse(0 1 5.5u 2n 2n 10n 250n 4)
 vdown down 0 pulse(0 1 7.25u 2n 2n 10n 250n 1)
 benv env 0 v = v(wake) + v(change) + v(down)
 btx tx_src 0 v = {atone} * v(env) * sin(2 * pi * {ftx} * time)
@@ -51,7 +54,7 @@ rrx rx 0 50
 
 .control
 set filetype=binary
-tran 1n 7.3u 0 2n
+tran 1n 7.3u 0 8n
 write system.raw
 .endc
 .end

@@ -63,7 +63,7 @@ def bursts(t, run):
         il_tx = 20 * np.log10(abs(amplitude["tx_src"][TX_TONE]) / (2 * max(abs(amplitude["ant"][TX_TONE]), 1e-30)))
         il_rx = 20 * np.log10(abs(amplitude["ant_src"][ANT_TONE]) / (2 * max(abs(amplitude["rx"][ANT_TONE]), 1e-30)))
         found.append(Burst(start, stop, float(il_tx), float(il_rx)))
-    if len(found) < 10:
+    if len(found) < 9:
         raise PostError(f"only {len(found)} tone bursts were found")
     return found
 
