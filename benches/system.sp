@@ -21,7 +21,7 @@ vmode mode_src 0 pwl(0 {vdd12} 4.85u {vdd12} 4.852u 0)
 * digital 32 MHz clock into the sequencer's d_cosim; the clock reaches no analog block. At tt
 * the smooth analog clock through kit buffers, held to a 2 ns step, took 65835 iterations; this
 * clock took 35256 at a 2 ns step limit and 29666 at 8 ns, with the settled TX and RX loss
-* within 0.001 dB of the smooth clock's at tt and ss_cold
+* within 0.001 dB of the smooth clock's at tt and ss_cold, both with the earlier twelve bursts
 vosc osc_cntl 0 dc 1
 aclk osc_cntl clk clk_osc
 .model clk_osc d_osc(cntl_array=[0 2] freq_array=[32e6 32e6] duty_cycle=0.5 init_phase=0

@@ -100,9 +100,9 @@ The plan was reviewed before design work by readers who had no part in it, worki
    * - L4
      - A CI run of the first landing took 123 core-minutes, over the 100 core-minutes that a 2-core machine allows within its time limit.
      - serious
-     - Each bench was trimmed to what it judges: system-bench bursts only where judged (twelve 10 ns bursts on two in-band tones), a smooth clock and trap at reltol 2e-3; ripple at a 25 ps step with a 100 ns window after 50 ns, checked against 350 and 800 ns runs; a 160 us detector run at a 1 us step limit; an 8 us start-up run; a converging current bench.
+     - Each bench was trimmed to what it judges: system-bench bursts only where judged (nine 10 ns bursts on two in-band tones), a digital clock into the sequencer's d_cosim and trap at reltol 2e-3 with an 8 ns step limit; ripple with trap at a 50 ps step and a 100 ns window after 50 ns, checked against 350 and 800 ns runs and against gear at 25 ps; a 160 us detector run at a 1 us step limit; an 8 us start-up run; a converging current bench that stops after the power-down window where only pd_na is judged.
      - fresh-clone run of ``.ci/run`` on two cores, core-minutes of each bench in the README
-     - missed: 129 core-minutes on two cores at commit cf2ad0e, listed in signoff/pending with its attempts in "CI time over budget"
+     - met: 64.2 core-minutes and 33 minutes on two cores in the fresh-clone run of commit 4252d99 (129 at commit cf2ad0e; the runs are in "CI time over budget")
    * - L5
      - The current bench gave no figure: the clock-gate cell drove all 31 flip-flop clock pins, far beyond the Liberty's fanout limit of 8, and the run stopped with timestep too small.
      - serious

@@ -201,8 +201,8 @@ sp_rx     2 TX and 3 RX, 50 ohm. The post reads the raw file with
           scikit-rf, refuses a network whose off throw passes at least as
           much as its on throw, prints the worst value in band and writes
           a Touchstone file beside the raw file.
-ripple    three transients of 150 ns with a 25 ps step limit at reltol
-          1e-3 (no ripple, 20 mV at 10 MHz on VDD33, then on VDD12) under
+ripple    three transients of 150 ns with a 50 ps step limit, trap at
+          reltol 1e-3 (no ripple, 20 mV at 10 MHz on VDD33, then on VDD12) under
           a 0 dBm carrier. DC, the carrier, its second and third harmonics,
           both sidebands and the 10 MHz term are fitted at ANT over 50 to
           150 ns. The run without ripple must read below -80 dBc or the
@@ -224,11 +224,33 @@ ff_hot    -82.83       -82.73       -82.80       -118.3
 ========= ============ ============ ============ ====================
 
 The 50 to 150 ns window reads within 0.05 dB of the latest window at every
-corner, so the bench stops at 150 ns. The step limit must stay at 25 ps: at
-50 ps the floor rose to -73 dBc at tt and -77 dBc at ss_hot, above the
-sidebands themselves. An earlier window of 200 to 300 ns read -75.2 dBc at
-a 40 ps step with a floor of -86.0 dBc, so the step, not the window, set
-that figure.
+corner, so the bench stops at 150 ns. These runs used the header's gear
+at a 25 ps step limit. With gear at 50 ps the floor rose to -73 dBc at tt
+and -77 dBc at ss_hot, above the sidebands themselves, and an earlier
+window of 200 to 300 ns read -75.2 dBc at a 40 ps step with a floor of
+-86.0 dBc, so gear's step, not the window, set that figure. Trap does not
+damp the carrier as gear does. Runs of the deck at tt with ``ngspice -b``
+(the figures are the VDD33 and VDD12 sidebands and the floor, in dBc; the
+iterations are those of one of the three transients):
+
+============== ========= ========= ========= ============
+method, step   VDD33     VDD12     floor     iterations
+============== ========= ========= ========= ============
+gear, 25 ps    -84.13    -109.5    -118.1    not counted
+trap, 25 ps    -84.15    -113.2    -118.3    18,337
+gear, 35 ps    -79.06    -83.1     -90.6     15,916
+trap, 40 ps    -84.18    -112.4    -117.3    11,764
+trap, 50 ps    -84.28    -114.3    -112.4    9,650
+============== ========= ========= ========= ============
+
+The bench uses trap at 50 ps, the longest step at which the fit still
+resolves the carrier's third harmonic (it needs under 55 ps); the VDD33
+sideband reads within 0.15 dB of gear at 25 ps. Starting the window at
+20 ns instead of 50 ns moved the VDD33 sideband by 1 dB, so the lead-in
+stays. In the fresh-clone CI run of commit 4252d99 the floors read -112.4
+(tt), -110.5 (ss_hot), -122.3 (ss_cold) and -112.4 dBc (ff_hot), and the
+VDD33 sideband -84.28, -78.86, -83.72 and -82.74 dBc, within 0.16 dB of the
+gear runs in the table of windows above.
 
 The p1db bench and its validation are described in "Settled P1dB".
 

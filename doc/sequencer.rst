@@ -278,7 +278,8 @@ settled ON state, and in OFF the clock is stopped ahead of the latch as
 well. In the timed states (about 2.5 us of wake-up, 500 ns of BREAK and
 500 ns of DOWN) the current is not part of either current row.
 
-The current bench (``benches/current.sp``) places the gate-level sequencer
+The current bench (``benches/current.sp``, run by ``python -m
+wanswitch.current`` as a command bench) places the gate-level sequencer
 in front of ``wanswitch_analog`` with the 32 MHz clock and feeds the
 sequencer from a VDD12 source of its own, so that its share is printed. It
 releases reset with ``pd`` high and averages the power-down current over
@@ -288,10 +289,12 @@ and averages the TX current over cycles 100 to 108, after READY
 fed from a separate bench supply. The power-down figure counts only with
 ``bias_en`` low and the latch clock held high over its window, and the TX
 figure only with ``tx_on`` and READY high and ``gclk`` low; otherwise the
-figure is printed as -1 and the run exits with an error. The run times and
-the choice of settings are in the note on the current bench's run time.
+figure is printed as -1 and the run exits with an error. At a corner where
+the limits judge ``pd_na`` alone (ff_hot) the run stops at 0.4 us, after
+the power-down window, and prints no TX figure. The run times and the
+choice of settings are in the note on the current bench's run time.
 
-.. list-table:: ``signoff sim signoff/wanswitch.toml current --corner C``, schematic
+.. list-table:: ``signoff sim signoff/wanswitch.toml current --corner C`` at commit f06034c, when every run went on to TX; extracted core
    :header-rows: 1
 
    * - figure

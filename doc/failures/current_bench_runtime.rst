@@ -180,3 +180,18 @@ circuit. The clock edges couple a few femtocoulombs a cycle into VDD12, and
 a first-order step after each breakpoint integrates that charge slightly
 differently from the trapezoidal average of the current samples, so the
 power-down figure carries an uncertainty of a few nanoamperes.
+
+Stopping after the power-down window
+------------------------------------
+
+The limits judge ``active_ua`` at tt only and ``pd_na`` at ff_hot only, and
+the power-down window ends at 0.385 us, before the wake-up that takes nearly
+all of the run. The bench is therefore a command bench
+(``python -m wanswitch.current``) that reads the rows of
+signoff/wanswitch.limits.toml which name a ``current`` figure and, at a
+corner where only ``pd_na`` is judged, stops the same deck at 0.4 us and
+prints no TX figure. At a corner that no row names it runs to TX and prints
+both. ``signoff sim signoff/wanswitch.toml current --out DIR -j 2`` on
+commit 4252d99 gave the same figures as the deck that always ran to TX
+(13.32 uA at tt; 1661 nA at ff_hot, of which 1632 nA is the sequencer), with
+74 s for the ff_hot run against 14.5 minutes for tt on a loaded machine.

@@ -25,7 +25,7 @@ The switch is built from sg13_hv_nmos stacks on the grounded substrate. No negat
 
 ## Results
 
-Every figure below comes from `bash .ci/run` in a fresh clone of commit cf2ad0e, run on two cores (`taskset -c 0,1`), with its `signoff run` on both configurations. The switch core is the drawn and extracted layout (capacitance only) in every bench; ant_l, the drivers, the bias, the detector and the sequencer stay schematic, which is why signoff's own table tags the rows "schematic". The RF and ripple rows ran at all four corners, the system bench at every corner with VDD33 at 3.0 and 3.6 V, and the detector threshold over 20 fixed-seed mismatch samples at tt. signoff/sw_core.toml ended SIGNOFF PASS and signoff/wanswitch.toml SIGNOFF OPEN, with only the rows of signoff/pending open.
+Every figure below comes from `bash .ci/run` in a fresh clone of commit 4252d99, run on two cores (`taskset -c 0,1`), with its `signoff run` on both configurations. The switch core is the drawn and extracted layout (capacitance only) in every bench; ant_l, the drivers, the bias, the detector and the sequencer stay schematic, which is why signoff's own table tags the rows "schematic". The RF and ripple rows ran at all four corners, the system bench at every corner with VDD33 at 3.0 and 3.6 V, and the detector threshold over 20 fixed-seed mismatch samples at tt. signoff/sw_core.toml ended SIGNOFF PASS and signoff/wanswitch.toml SIGNOFF OPEN, with only the rows of signoff/pending open.
 
 | figure | limit | worst | corner | view |
 |---|---|---|---|---|
@@ -34,8 +34,8 @@ Every figure below comes from `bash .ci/run` in a fresh clone of commit cf2ad0e,
 | isolation to the off throw, worst in band, both modes | 25 dB min | 43.8 dB | ss_hot | extracted core |
 | antenna S11, worst in band, both modes | -10 dB max | -19.4 dB | ss_cold | extracted core |
 | TX input P1dB at 2.441 GHz, settled bias | +12 dBm min | no 1 dB compression up to +16 dBm, the sweep ceiling (printed as 16) | every corner | extracted core |
-| ripple sideband, 20 mV at 10 MHz on VDD33 | -60 dBc max | -78.7 dBc | ss_hot | extracted core |
-| ripple sideband, 20 mV at 10 MHz on VDD12 | -60 dBc max | -109.5 dBc | tt | extracted core |
+| ripple sideband, 20 mV at 10 MHz on VDD33 | -60 dBc max | -78.9 dBc | ss_hot | extracted core |
+| ripple sideband, 20 mV at 10 MHz on VDD12 | -60 dBc max | -106.7 dBc | ss_hot | extracted core |
 | wake-up to loss within 0.2 dB of final | 20 us max | 2.50 us | tt, ff_hot | extracted core |
 | whole-circuit function errors | 0 | 0 | every corner, VDD33 3.0 and 3.6 V | extracted core |
 | detector threshold, 20 mismatch samples | 80 to 97% | 85.7 to 89.0% | tt | extracted core |
@@ -49,22 +49,23 @@ The power-down current is almost all leakage of the sequencer's kit cells on VDD
 
 ### CI time
 
-The same run took 66 minutes on two cores and 129 core-minutes (user and system time of the whole `.ci/run`), over the 100 core-minutes that CI allows, so the budget is an open item (doc/failures/ci_time.rst). The bench figures below are the CPU time of each bench's ngspice and post-processing processes in that run, read from /proc every 2 s by a short script outside the project, so runs shorter than 2 s are missed; the rest is the build, the venv, pytest, and the sign-off of sw_core (DRC, LVS, extraction and the core bench).
+The same run took 33 minutes on two cores and 64.2 core-minutes (user and system time of the whole `.ci/run`), within the 100 core-minutes that CI allows. The bench figures below are the CPU time of each bench's ngspice and post-processing processes in that run, read from /proc every 2 s by a short script outside the project, so runs shorter than 2 s are missed; the rest is the build, the venv, pytest, and the sign-off of sw_core (DRC, LVS, extraction and the core bench).
 
 | bench | runs | core-minutes |
 |---|---|---|
-| system | 12 | 49.8 |
-| current | 2 | 26.8 |
-| p1db | 4 | 19.3 |
-| ripple | 4 | 15.1 |
-| detector | 20 | 2.9 |
-| startup | 8 | 2.2 |
-| sp_tx, sp_rx | 8 | under 0.5, each run shorter than the sampling |
-| fault_circuit (sp_tx at four corners) | 4 | 0.2 |
-| build, venv, pytest and sw_core.toml | | about 13 |
-| whole `.ci/run` | | 129.4 |
+| p1db | 4 | 19.7 |
+| system | 12 | 14.8 |
+| current | 2 (to TX at tt, power-down only at ff_hot) | 13.5 |
+| ripple | 4 | 6.1 |
+| detector | 20 | 2.4 |
+| startup | 8 | 1.9 |
+| sp_tx, sp_rx | 8 | 0.8 |
+| core (sw_core.toml) | 4 | 0.05 |
+| fault_layout, fault_circuit | | 0.1 |
+| build, venv, pytest and the rest, sampled | | 2.3 |
+| whole `.ci/run` | | 64.2 |
 
-On all eight cores of this machine a fresh-clone run of commit f0fbc29 (the same benches) took 22 minutes and 132 core-minutes, and the run before these cuts (commit 050ad26) took 192 core-minutes in 30 minutes, because eight ngspice runs at once slow each other.
+The earlier runs and what changed between them are in doc/failures/ci_time.rst: the run of commit cf2ad0e took 129 core-minutes on two cores, mostly in the system bench's analog clock and the current bench's second wake-up.
 
 ## Set-up
 
