@@ -162,11 +162,16 @@ file                             content
 ================================ ==================================================
 
 Both SPICE wrappers have the pins ``clk rst_n pd mode ready_in bias_en pre
-tx_on rx_on ready vdd12 vss``. In ``seq_rtl`` every input passes a kit
-``sg13g2_buf_1`` on ``vdd12`` before its ``adc_bridge`` (threshold at half
-of VDD12, 10 ps delay), and every ``dac_bridge`` output (50 ps edges) passes
-another before it leaves, so each signal that enters or leaves has the edge
-of a kit cell at transistor level. d_cosim lists vector bits from the most
+tx_on rx_on ready vdd12 vss``. In ``seq_rtl`` every input but ``clk``
+passes a kit ``sg13g2_buf_1`` on ``vdd12`` before its ``adc_bridge``
+(threshold at half of VDD12, 10 ps delay), and every ``dac_bridge`` output
+(50 ps edges) passes another before it leaves, so each signal that enters or
+leaves has the edge of a kit cell at transistor level. ``clk`` is a digital
+node. The system bench drives it from a 32 MHz ``d_osc``, because the clock
+reaches no analog block there, and an analog clock with its kit buffers set
+the step of the whole run and took twice the iterations (see "System bench
+convergence at ss_cold"). The current bench, where the sequencer is at
+transistor level, drives its clock through a kit ``sg13g2_buf_4``. d_cosim lists vector bits from the most
 significant, so the instance names the inputs from ``ready_in`` down to
 ``clk``. The model loads ``$ROOT/build/cosim/seq_cosim.so``.
 
