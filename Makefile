@@ -138,3 +138,35 @@ crossings: build
 	$(CROSS) sp_tx sp_rx --corner ff_cold,ff_hot_low,ss_hot_bcs,ff_hot_wcs --out build/crossings/sp -j 2
 	$(CROSS) detector --corner ss_hot_bcs,ff_hot_wcs --samples 5 --out build/crossings/detector -j 2
 	$(CROSS) startup system --corner ss_hot_bcs,ff_hot_wcs --out build/crossings/system -j 2
+
+# sequencer through the stock OpenROAD flow at slow and fast corners, into build/flow
+.PHONY: flow
+flow:
+	SIGNOFF_DIR=build/flow .venv/bin/python -m wanswitch.flow
+
+# behavioural model at every corner: band sweeps (Touchstone, both modes) and a table in build/model
+MODEL := build/model
+
+.PHONY: model
+model: netlist
+	rm -rf $(MODEL)
+	signoff sim signoff/wanswitch.toml model --out $(MODEL)/sim -j 2
+	.venv/bin/python -m wanswitch.modelbench --table $(MODEL)/sim $(MODEL)
+
+# two-tone IIP3 of the transistors at tt against the model's, outside CI; figures in doc/model.rst
+TWOTONE := build/twotone
+TWOTONE_RUN := $(TWOTONE)/model/spec/model/tt
+
+.PHONY: twotone
+twotone: netlist
+	rm -rf $(TWOTONE)
+	signoff sim signoff/wanswitch.toml model --corner tt --out $(TWOTONE)/model
+	SIGNOFF_DIR=$(abspath $(TWOTONE)/run) SIGNOFF_HEADER=$(abspath $(TWOTONE_RUN)/header.spice) \
+	  SIGNOFF_NETLIST=$(abspath $(TWOTONE_RUN)/cells.spice) SPICE_USERINIT_DIR=$(abspath $(TWOTONE)/model/spice) \
+	  .venv/bin/python -m wanswitch.twotone $(TWOTONE_RUN) > $(TWOTONE)/twotone.log; status=$$?; cat $(TWOTONE)/twotone.log; exit $$status
+
+# datasheet from the sign-off run in build/signoff/wanswitch (make test); doc/datasheet.rst and its
+# plots are generated, and committed with their generator
+.PHONY: datasheet
+datasheet:
+	.venv/bin/python -m wanswitch.datasheet build/signoff/wanswitch

@@ -27,5 +27,9 @@ v3 rx 0 dc 0 ac 1 portnum 3 z0 50
 set num_threads=1
 sp lin 36 2.400g 2.4835g
 write sp_tx.raw frequency s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
+
+* 2.3 to 2.6 GHz for the datasheet's curves; only the band above is judged
+sp lin 61 2.3g 2.6g
+write sp_tx_wide.raw frequency s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
 .endc
 .end

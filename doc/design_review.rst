@@ -95,8 +95,8 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - On-resistance and off-capacitance alone leave 0.6 to 0.7 dB of the loss unexplained, and cubic fits of clamping give inconsistent intercepts.
      - serious
      - The model carries each node's shunt admittance and fits a3/a1 only below the clamping onset.
-     - model bench (il_err_db)
-     - open: the model is not built
+     - model bench (il_err_db at every corner), runs with and without the junction term in "Behavioural model"
+     - met: the model reads within 0.008 dB of the transistors at 2.441 GHz at every corner; without the junction term it reads 0.21 to 0.27 dB off, high rather than low, because ant_l was tuned against that capacitance
    * - L4
      - A CI run of the first landing took 123 core-minutes, over the 100 core-minutes that a 2-core machine allows within its time limit.
      - serious

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import skrf
+
 from .sparams import THROWS, network, spot_figures
 
 VIEWS = {"sch": "schematic", "ext": "extracted", "model": "model"}
@@ -36,14 +38,27 @@ def table(net, mode, view):
     return "\n".join(lines)
 
 
+def model_spot(mode, corner):
+    """The model's spot table, from a run of the model bench at the corner."""
+    out = Path(f"build/model_spot/{corner}")
+    command = ["signoff", "sim", "signoff/wanswitch.toml", "model", "--corner", corner, "--out", str(out)]
+    if subprocess.run(command).returncode != 0:
+        return 1
+    sweep = out / "spec" / "model" / corner / f"model_{mode}.s3p"
+    if not sweep.is_file():
+        print(f"the model bench wrote no {sweep}", file=sys.stderr)
+        return 1
+    print(table(skrf.Network(str(sweep)), mode, "model"))
+    return 0
+
+
 def main(argv):
     if len(argv) != 3 or argv[0] not in THROWS or argv[2] not in VIEWS:
         print("usage: python -m wanswitch.spot tx|rx CORNER sch|ext|model", file=sys.stderr)
         return 2
     mode, corner, view = argv
     if view == "model":
-        print("the behavioural model has no sp view in this tree yet", file=sys.stderr)
-        return 1
+        return model_spot(mode, corner)
 
     bench = f"sp_{mode}"
     command = ["signoff", "sim", "signoff/wanswitch.toml", bench, "--corner", corner] + (["--schematic"] if view == "sch" else [])
