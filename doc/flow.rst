@@ -209,3 +209,5 @@ buffers. The simulated power-down and active currents are therefore those of
 the synthesised netlist and read somewhat low for the routed one. No formal
 equivalence check between the two netlists and no simulation of the routed
 netlist has been run.
+
+The fresh-clone CI run of commit 18c0d1e on two cores gave the same three figures.

@@ -236,3 +236,5 @@ DOWN one cycle longer                       108
 READY without the second ``mode`` stage     454
 READY gated by the second ``pd`` stage only 292
 =========================================== ========
+
+The fresh-clone CI run of commit 18c0d1e on two cores gave the same figures, and caught fault_logic.

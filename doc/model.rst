@@ -194,3 +194,5 @@ tt,ss_hot`` gave il_db 13.23 dB at tt and 16.67 dB at ss_hot (S11 -1.25 and
 1.12 pF bypass at tt and gave 11.89 dB against the transistors' 11.90 dB at
 2.441 GHz (15.73 against 15.75 dB at ss_hot), with il_err_db 0.011 and
 0.014 dB.
+
+The fresh-clone CI run of commit 18c0d1e on two cores gave the same il_err_db and iip3_dbm at every corner.

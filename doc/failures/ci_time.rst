@@ -12,6 +12,7 @@ commit     cores          core-min    wall   largest benches, core-minutes
 050ad26    8              192         30 min system 73, ripple 44, current 34, p1db 27
 cf2ad0e    2 (taskset)    129         66 min system 50, current 27, p1db 19, ripple 15
 4252d99    2 (taskset)    64.2        33 min p1db 20, system 15, current 13, ripple 6
+18c0d1e    2 (taskset)    67.7        36 min system 17, current 15, p1db 15, ripple 6, flow 3
 ========== ============== =========== ====== =======================================
 
 The second run carried the drawn core, the settled P1dB and a current bench
@@ -51,3 +52,6 @@ The figures of the fourth run match the third's within these differences,
 and every other bench is unchanged. p1db is now the largest bench; its
 method and step were validated once with ``make p1db-validate`` and were not
 changed.
+
+The run of commit 18c0d1e added the behavioural model, the logic bench, the
+stock flow and two more planted faults, about 7 core-minutes in all.

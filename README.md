@@ -25,7 +25,7 @@ The switch is built from sg13_hv_nmos stacks on the grounded substrate. No negat
 
 ## Results
 
-Every figure below comes from `bash .ci/run` in a fresh clone of commit 4252d99, run on two cores (`taskset -c 0,1`), with its `signoff run` on both configurations. The switch core is the drawn and extracted layout (capacitance only) in every bench; ant_l, the drivers, the bias, the detector and the sequencer stay schematic, which is why signoff's own table tags the rows "schematic". The RF and ripple rows ran at all four corners, the system bench at every corner with VDD33 at 3.0 and 3.6 V, and the detector threshold over 20 fixed-seed mismatch samples at tt. signoff/sw_core.toml ended SIGNOFF PASS and signoff/wanswitch.toml SIGNOFF OPEN, with only the rows of signoff/pending open.
+Every figure below comes from `bash .ci/run` in a fresh clone of commit 18c0d1e, run on two cores (`taskset -c 0,1`), with its `signoff run` on both configurations. The switch core is the drawn and extracted layout (capacitance only) in every bench; ant_l, the drivers, the bias, the detector and the sequencer stay schematic, which is why signoff's own table tags the rows "schematic". The RF and ripple rows ran at all four corners, the system bench at every corner with VDD33 at 3.0 and 3.6 V, and the detector threshold over 20 fixed-seed mismatch samples at tt. Both signoff/sw_core.toml and signoff/wanswitch.toml ended SIGNOFF PASS, and all four planted faults (fault_layout in sw_core.toml, fault_circuit, fault_circuit_model and fault_logic) were caught. The power-down current is a stretch row, which gates nothing, and stays missed.
 
 | figure | limit | worst | corner | view |
 |---|---|---|---|---|
@@ -43,27 +43,35 @@ Every figure below comes from `bash .ci/run` in a fresh clone of commit 4252d99,
 | total active current | 30 uA max | 13.3 uA | tt | extracted core |
 | power-down current (stretch) | 100 nA max | 1661 nA, missed | ff_hot | extracted core |
 | isolation of the core alone (sw_core.toml) | 25 dB min | 44.7 dB | ss_hot | layout |
-| model agreement, IIP3 (stretch) | 0.2 dB max, +25 dBm min | not built | | model |
+| model against transistors, insertion loss at 2.441 GHz | 0.2 dB max | 0.008 dB | ff_hot | model against extracted core |
+| two-tone IIP3 of the TX path (stretch) | +25 dBm min | +31.2 dBm | ss_hot | model |
+| self-checking sequencer bench, failures | 0 | 0 | tt | RTL |
+| outputs unknown after reset, Icarus | 0 | 0 | tt | RTL |
+| stock OpenROAD flow, routed DRC and antenna violations | 0 | 0 | slow and fast | routed sequencer |
+| setup slack, 5% derate, 32 MHz | 0 ns min | 2.99 ns | slow | routed sequencer |
+| hold slack, 5% derate | 0 ns min | 0.12 ns | fast | routed sequencer |
 
 The power-down current is almost all leakage of the sequencer's kit cells on VDD12 at 85 C (1632 nA), see doc/failures/seq_leakage_ff_hot.rst. The open items, with their reasons, are in signoff/pending.
 
 ### CI time
 
-The same run took 33 minutes on two cores and 64.2 core-minutes (user and system time of the whole `.ci/run`), within the 100 core-minutes that CI allows. The bench figures below are the CPU time of each bench's ngspice and post-processing processes in that run, read from /proc every 2 s by a short script outside the project, so runs shorter than 2 s are missed; the rest is the build, the venv, pytest, and the sign-off of sw_core (DRC, LVS, extraction and the core bench).
+The same run took 36 minutes on two cores and 67.7 core-minutes (user and system time of the whole `.ci/run`), within the 100 core-minutes that CI allows. The bench figures below are the CPU time of each bench's processes in that run, read from /proc every 2 s by a short script outside the project, so runs shorter than 2 s are missed. The flow's processes work in the stock flow's own folder, which the sampling did not cover, so its figure is from runs of the bench alone. The rest is the build, the venv, pytest, and the sign-off of sw_core (DRC, LVS, extraction and the core bench).
 
 | bench | runs | core-minutes |
 |---|---|---|
-| p1db | 4 | 19.7 |
-| system | 12 | 14.8 |
-| current | 2 (to TX at tt, power-down only at ff_hot) | 13.5 |
-| ripple | 4 | 6.1 |
-| detector | 20 | 2.4 |
-| startup | 8 | 1.9 |
-| sp_tx, sp_rx | 8 | 0.8 |
-| core (sw_core.toml) | 4 | 0.05 |
-| fault_layout, fault_circuit | | 0.1 |
-| build, venv, pytest and the rest, sampled | | 2.3 |
-| whole `.ci/run` | | 64.2 |
+| system | 12 | 16.8 |
+| current | 2 (to TX at tt, power-down only at ff_hot) | 15.2 |
+| p1db | 4 | 14.5 |
+| ripple | 4 | 5.7 |
+| flow | 1 | about 3 (2.6 to 3.6 alone, not sampled) |
+| detector | 20 | 2.8 |
+| startup | 8 | 2.3 |
+| model | 4 | 1.6 |
+| fault_circuit, fault_circuit_model (sp_tx at four corners each, with the netlist) | 8 | 1.2 |
+| sp_tx, sp_rx | 8 | 0.6 |
+| logic, fault_logic, fault_layout, core (sw_core.toml) | | 0.1 |
+| build, venv, pytest and the rest, sampled | | 1.6 |
+| whole `.ci/run` | | 67.7 |
 
 The earlier runs and what changed between them are in doc/failures/ci_time.rst: the run of commit cf2ad0e took 129 core-minutes on two cores, mostly in the system bench's analog clock and the current bench's second wake-up.
 
