@@ -246,8 +246,8 @@ trap, 50 ps    -84.28    -114.3    -112.4    9,650
 The bench uses trap at 50 ps, the longest step at which the fit still
 resolves the carrier's third harmonic (it needs under 55 ps); the VDD33
 sideband reads within 0.15 dB of gear at 25 ps. Starting the window at
-20 ns instead of 50 ns moved the VDD33 sideband by 1 dB, so the lead-in
-stays. In the fresh-clone CI run of commit 4252d99 the floors read -112.4
+20 ns instead of 50 ns moved the VDD33 sideband by 1 dB, so the window stays
+at 50 to 150 ns. In the fresh-clone CI run of commit 4252d99 the floors read -112.4
 (tt), -110.5 (ss_hot), -122.3 (ss_cold) and -112.4 dBc (ff_hot), and the
 VDD33 sideband -84.28, -78.86, -83.72 and -82.74 dBc, within 0.16 dB of the
 gear runs in the table of windows above.

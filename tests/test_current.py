@@ -77,7 +77,7 @@ r1 ant tx 1
 """
     top = current.top_subckt(text)
     assert top.startswith(".subckt wanswitch_analog") and "sw_core ant tx vss\nr1" not in top
-    with pytest.raises(current.BenchError):
+    with pytest.raises(current.DeckError):
         current.top_subckt(text.replace("wanswitch_analog", "other"))
 
 

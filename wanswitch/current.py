@@ -16,6 +16,8 @@ import tomllib
 from pathlib import Path
 from string import Template
 
+from .decks import NUMBER, DeckError, top_subckt
+
 DECK = Path("benches/current.sp")
 LIMITS = Path("signoff/wanswitch.limits.toml")
 TOP = Path("build/netlist/wanswitch_analog.spice")
@@ -25,9 +27,6 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BENCH = "current"
 FIGURES = ("pd_na", "active_ua")
 STOP = {"pd_na": "0.4u", "active_ua": "3.385u"}
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
 
 class BenchError(Exception):
     pass
@@ -52,14 +51,6 @@ def wanted(limits, corner):
     """Figures to simulate: those judged at the corner, or all where no row names it."""
     found = judged_here(limits, corner)
     return found or set(FIGURES)
-
-
-def top_subckt(text):
-    """The wanswitch_analog subcircuit alone, without the leaf cells that signoff supplies."""
-    match = re.search(r"(?ims)^\.subckt\s+wanswitch_analog\b.*?^\.ends\b[^\n]*\n?", text)
-    if not match:
-        raise BenchError(f"{TOP} holds no wanswitch_analog")
-    return match[0]
 
 
 def deck(header, netlist, stdcells, gates, figures):
@@ -112,7 +103,7 @@ def main(argv):
         missing = [name for name in figures if name not in found]
         if missing:
             raise BenchError(f"current.log prints no {', '.join(missing)}")
-    except (BenchError, OSError, tomllib.TOMLDecodeError) as error:
+    except (BenchError, DeckError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"wanswitch.current: {error}", file=sys.stderr)
         for name in FIGURES:
             print(f"{name} = failed")

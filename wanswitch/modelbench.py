@@ -18,6 +18,7 @@ import numpy as np
 import skrf
 
 from . import model
+from .decks import NUMBER, say, top_subckt
 from .p1db import available_peak
 from .raw import RawError, read
 from .tones import FitError, fit
@@ -43,17 +44,8 @@ STEP_NS, RAMP_NS = 3.5, 0.5
 FIT_CYCLES = 4
 TONE_NODES = ("ant_n", "xcore.tx_n", "xcore.tx_se_mid")
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
 class BenchError(Exception):
     """A simulation that failed or a result that could not be read."""
-
-
-def say(text):
-    if "=" in text:
-        raise ValueError("a note must not contain '=', or it would read as a figure")
-    print(text, flush=True)
 
 
 def supplies(header):
@@ -64,13 +56,6 @@ def supplies(header):
             raise BenchError(f"the header sets no .param {name}")
         found[name] = float(match[1])
     return found
-
-
-def top_subckt(text):
-    match = re.search(r"(?ims)^\.subckt\s+wanswitch_analog\b.*?^\.ends\b[^\n]*\n?", text)
-    if not match:
-        raise BenchError(f"{TOP} holds no wanswitch_analog")
-    return match[0]
 
 
 def core_nets(netlist):

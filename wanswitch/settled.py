@@ -14,6 +14,7 @@ from pathlib import Path
 from string import Template
 
 from . import p1db
+from .decks import say
 from .raw import RawError, read
 from .tones import FitError, fit, power_dbm
 
@@ -81,12 +82,6 @@ GROWTH = 10 ** 0.1
 
 class BenchError(Exception):
     """A simulation that failed or a state that did not settle."""
-
-
-def say(text):
-    if "=" in text:
-        raise ValueError("a note must not contain '=', or it would read as a figure")
-    print(text, flush=True)
 
 
 def flat_top(text):
