@@ -68,8 +68,7 @@ C {lab_pin.sym} 700 60 0 0 {name=l53 lab=g_rx_sh}
 C {lab_pin.sym} 700 80 0 0 {name=l54 lab=vb}
 C {lab_pin.sym} 700 100 0 0 {name=l55 lab=vss}
 C {ant_l.sym} 1200 0 0 0 {name=xind}
-C {lab_pin.sym} 1300 0 0 1 {name=l56 lab=ant_n}
-C {lab_pin.sym} 1100 0 0 0 {name=l57 lab=vb}
+C {lab_pin.sym} 1100 0 0 0 {name=l57 lab=ant}
 C {lab_pin.sym} 1100 20 0 0 {name=l58 lab=vss}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=ant}
 C {iopin.sym} -400 30 0 0 {name=p2 lab=tx}
