@@ -12,7 +12,7 @@ vg_rx_se g_rx_se 0 0
 vg_rx_sh g_rx_sh 0 $vdd
 
 xcore ant ant_n tx rx g_tx_se g_tx_sh g_rx_se g_rx_sh vb 0 sw_core
-xind l_port vb 0 ant_l
+xind l_port 0 ant_l
 
 $ports
 

@@ -12,7 +12,7 @@ vg_rx_se g_rx_se 0 0
 vg_rx_sh g_rx_sh 0 $vdd
 
 xcore ant ant_n tx rx g_tx_se g_tx_sh g_rx_se g_rx_sh vb 0 sw_core
-xind ant_n vb 0 ant_l
+xind ant 0 ant_l
 
 * open-circuit peak of each tone of the 50 ohm source
 venv env 0 pwl($envelope)

@@ -5,7 +5,7 @@ The TX input compression of wanswitch comes from the drain and source
 junctions of the TX arm. The RF nodes sit near VDD33/3, and at the negative
 peaks of a large tone the junctions to the grounded substrate conduct. The
 rectified current charges the inner plates of the DC blocks, the shunt
-returns, the cold end of ant_l and ``vb``, all of which hang on ``vb``
+returns and ``vb``, all of which hang on ``vb``
 through the 20 kohm feeds. ``vb`` reaches the tap of the bias string through
 about 208 kohm of rppd, so the time constant of these slow nodes is about
 30 us. As they rise, the swing lifts off the junctions and the on devices
@@ -27,10 +27,11 @@ Slow nodes
 ----------
 
 Each run starts from a state of the slow nodes set by ``.ic``. Nodes tied
-by on devices or by ant_l form one cluster, which is set at one node. The
-antenna cluster holds ``ant_n``, the TX inner plate ``tx_n``, the TX series
-midpoint and the cold end of ant_l, and its mean is (``tx_n`` + 2
-``ant_n``) / 3, since the cold end's mean equals that of ``ant_n``. The RX
+by on devices form one cluster, which is set at one node. The antenna
+cluster holds ``ant_n``, the TX inner plate ``tx_n`` and the TX series
+midpoint, and its mean is (``tx_n`` + ``ant_n``) / 2. ant_l sits on the
+pin side of the ANT block with its cold end at VSS, so it holds ANT at
+0 V and takes no part in the slow nodes. The RX
 cluster holds ``rx_n``, the RX shunt midpoint and the RX shunt return.
 
 =================== ============================ ======================================================

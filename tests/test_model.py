@@ -40,13 +40,14 @@ def test_series_rc_round_trip():
         model.fit_series_rc(1 / (5 + 1j * 40), OMEGA[0])
 
 
-def test_bypassed_inductor_round_trip():
-    low, centre = 2 * np.pi * 10e6, OMEGA[0]
-    impedance = [1 / model.series_rlc(4.0, 3.5e-9, 10e-12, np.array([w]))[0] for w in (low, centre)]
-    r, l, c = model.fit_bypassed_inductor(impedance[0], low, impedance[1], centre)
-    assert (r, l, c) == pytest.approx((4.0, 3.5e-9, 10e-12), rel=1e-3)
+def test_inductor_round_trip():
+    impedance = 1 / model.series_rl(4.0, 3.9e-9, OMEGA)[0]
+    assert model.fit_inductor(impedance, OMEGA[0]) == pytest.approx((4.0, 3.9e-9), rel=1e-9)
+    assert model.fit_inductor(1 / model.series_rl(2.0, 1.3e-9, OMEGA)[0], OMEGA[0]) == pytest.approx((2.0, 1.3e-9))
     with pytest.raises(model.ModelError):
-        model.fit_bypassed_inductor(5 + 50j, low, impedance[1], centre)
+        model.fit_inductor(5 - 50j, OMEGA[0])
+    with pytest.raises(model.ModelError):
+        model.fit_inductor(-1 + 50j, OMEGA[0])
 
 
 def test_reduce_keeps_series_pair():

@@ -43,9 +43,9 @@ def series_rc(r, c, omega):
     return 1 / (r + 1 / (1j * omega * c))
 
 
-def series_rlc(r, l, c, omega):
-    """An inductor whose cold end is bypassed by a capacitor, as ant_l."""
-    return 1 / (r + 1j * omega * l + 1 / (1j * omega * c))
+def series_rl(r, l, omega):
+    """An inductor with its series loss, as ant_l from the antenna pin to VSS."""
+    return 1 / (r + 1j * omega * l)
 
 
 def fit_series_rc(y, omega):
@@ -56,17 +56,11 @@ def fit_series_rc(y, omega):
     return float(z.real), float(-1 / (omega * z.imag))
 
 
-def fit_bypassed_inductor(z_low, omega_low, z_centre, omega):
-    """(r, l, c) of ant_l from its impedance at a low frequency, where the bypass capacitor
-    dominates, and at the centre."""
-    susceptance = (1 / z_low).imag
-    if susceptance <= 0:
-        raise ModelError(f"ant_l's impedance {z_low:.4g} ohm at the low frequency is not capacitive")
-    c = susceptance / omega_low
-    l = (z_centre.imag + 1 / (omega * c)) / omega
-    if l <= 0:
-        raise ModelError(f"ant_l's impedance {z_centre:.4g} ohm leaves no inductance beside {c * 1e12:.3g} pF")
-    return float(z_centre.real), float(l), float(c)
+def fit_inductor(z_centre, omega):
+    """(r, l) of ant_l from its impedance at the centre."""
+    if z_centre.imag <= 0 or z_centre.real <= 0:
+        raise ModelError(f"ant_l's impedance {z_centre:.4g} ohm at the centre is not a lossy inductance")
+    return float(z_centre.real), float(z_centre.imag / omega)
 
 
 def stack_resistance(resistances):
@@ -129,7 +123,7 @@ class Mode:
     capacitances: dict = field(default_factory=dict)
     blocks: dict = field(default_factory=dict)
     shunts: dict = field(default_factory=dict)
-    inductor: tuple = (0.0, 0.0, 1.0)
+    inductor: tuple = (0.0, 0.0)
 
     def on(self, arm, stack):
         return (arm == self.mode) == (stack == "series")
@@ -161,8 +155,8 @@ def elements(parameters, omega, junctions=True):
     for node, (r, c) in parameters.shunts.items():
         if junctions or node not in JUNCTION_NODES:
             found.append((node, None, series_rc(r, c, omega)))
-    r, l, c = parameters.inductor
-    found.append(("ant_n", None, series_rlc(r, l, c, omega)))
+    r, l = parameters.inductor
+    found.append(("ant", None, series_rl(r, l, omega)))
     return found
 
 
@@ -183,13 +177,12 @@ def insertion_loss_db(net, mode, frequency=CENTRE):
 
 # parameters from a measured admittance matrix of the core's nodes
 
-def extract(mode, low, centre, low_frequency, inductor_impedances, frequency=CENTRE):
+def extract(mode, low, centre, low_frequency, inductor_impedance, frequency=CENTRE):
     """Model parameters from the nodal admittance of the core at a low frequency and at the centre.
 
     low and centre are admittance matrices over NODES. An on device is its resistance at the low
     frequency, an off device its capacitance at the centre, every node's admittance to ground a
-    series RC at the centre, and ant_l a series R, L and bypass C from its impedances at the low
-    frequency and the centre. Couplings between nodes that no device or block joins are dropped.
+    series RC at the centre, and ant_l a series R and L from its impedance at the centre. Couplings between nodes that no device or block joins are dropped.
     """
     if mode not in ARMS:
         raise ModelError(f"mode must be tx or rx, not {mode!r}")
@@ -222,8 +215,7 @@ def extract(mode, low, centre, low_frequency, inductor_impedances, frequency=CEN
     for node in NODES:
         parameters.shunts[node] = fit_series_rc(complex(np.sum(centre[index[node]])), omega)
 
-    z_low, z_centre = (complex(value) for value in inductor_impedances)
-    parameters.inductor = fit_bypassed_inductor(z_low, 2 * np.pi * low_frequency, z_centre, omega)
+    parameters.inductor = fit_inductor(complex(inductor_impedance), omega)
     return parameters
 
 

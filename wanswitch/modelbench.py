@@ -76,7 +76,7 @@ def port_names():
 
 
 def port_lines(vb):
-    return "\n".join(f"vport{number} {name} 0 dc {0 if node in model.PORTS else vb:.6g} ac 0"
+    return "\n".join(f"vport{number} {name} 0 dc {0 if node in model.PORTS + (INDUCTOR_PORT,) else vb:.6g} ac 0"
                      for number, (node, name) in enumerate(zip(model.NODES + (INDUCTOR_PORT,), port_names()), start=1))
 
 
@@ -139,7 +139,7 @@ class Bench:
         return float(match[1]), networks
 
     def core(self, vb):
-        """Nodal admittance of the core's nodes and ant_l's impedance, low and at the centre, in each mode."""
+        """Nodal admittance of the core's nodes, low and at the centre, and ant_l's impedance at the centre, in each mode."""
         self.simulate("core", CORE, vb=f"{vb:.6g}", vdd=f"{self.supplies['vdd']:g}", ports=port_lines(vb),
                       analyses=admittance_analyses(self.supplies["vdd"]))
         found = {}
@@ -150,7 +150,7 @@ class Bench:
             coupling = np.max(np.abs(centre[size, :size]))
             if coupling > 1e-9:
                 raise BenchError(f"ant_l's port couples to the core ({coupling:.3g} S), so a port is misplaced")
-            found[mode] = (low[:size, :size], centre[:size, :size], (1 / low[size, size], 1 / centre[size, size]))
+            found[mode] = (low[:size, :size], centre[:size, :size], 1 / centre[size, size])
         return found
 
     def tone(self, vb):
@@ -243,7 +243,7 @@ def run(folder, header, netlist):
             f"{summary['coff_shunt'] * 1e15:.1f} fF, {mode}_n junction {junction[1] * 1e15:.0f} fF through "
             f"{junction[0]:.1f} ohm, ant_n junction {parameters.shunts['ant_n'][1] * 1e15:.0f} fF through "
             f"{parameters.shunts['ant_n'][0]:.1f} ohm, ant_l {parameters.inductor[1] * 1e9:.3f} nH with "
-            f"{parameters.inductor[0]:.2f} ohm and a {parameters.inductor[2] * 1e12:.2f} pF bypass")
+            f"{parameters.inductor[0]:.2f} ohm")
         say(f"{mode} mode at 2.441 GHz: IL model {loss:.3f} dB, without the junction admittances {bare:.3f} dB, "
             f"transistors {spice:.3f} dB")
 

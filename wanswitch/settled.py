@@ -40,10 +40,10 @@ RUN_CYCLES = 4
 RAMP_NS = 1.0
 
 # clusters of the bias network: the node that is set, and the probed nodes whose mean stands for
-# the cluster (ant_n counts twice, for itself and for the cold end of ant_l, which is tied to it)
+# the cluster
 CLUSTERS = {
     "vb": ("vb", {"vb": 1.0}),
-    "ant": ("ant_n", {"xcore.tx_n": 1 / 3, "ant_n": 2 / 3}),
+    "ant": ("ant_n", {"xcore.tx_n": 1 / 2, "ant_n": 1 / 2}),
     "tx_ret": ("xcore.tx_ret", {"xcore.tx_ret": 1.0}),
     "rx": ("xcore.rx_n", {"xcore.rx_n": 1.0}),
 }
