@@ -99,7 +99,7 @@ def test_measure_reads_loss_current_and_means(tmp_path):
     assert found["level"] - found["pout"] == pytest.approx(1.5, abs=1e-3)
     assert found["rectified"] == pytest.approx(0.8e-6, abs=1e-8)
     assert found["state"]["vb"] == pytest.approx(1.20, abs=1e-6)
-    assert found["state"]["ant"] == pytest.approx((1.40 + 2 * 1.25) / 3, abs=1e-5)
+    assert found["state"]["ant"] == pytest.approx((1.40 + 1.25) / 2, abs=1e-5)
     assert found["state"]["tx_sh_mid"] == pytest.approx(1.30, abs=1e-5)
     assert found["state"]["tx_gse1"] == pytest.approx(2.96, abs=1e-5)
     assert found["state"]["rx_gsh2"] == pytest.approx(0.01, abs=1e-6)
