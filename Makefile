@@ -30,6 +30,7 @@ detector: netlist
 .PHONY: test
 test:
 	.venv/bin/python -m pytest -q tests
+	signoff run signoff/ant_l.toml
 	signoff run signoff/sw_core.toml
 	signoff run signoff/wanswitch.toml
 
@@ -128,6 +129,23 @@ doc/sw_core_layout.png: build/gds/sw_core.gds layout/picture.py
 
 extract: build/gds/sw_core.gds $(NETLIST)/sw_core.spice
 	signoff extract signoff/sw_core.toml sw_core
+
+# drawn antenna inductor and its extracted view: the coil instance as drawn plus the wiring
+# beyond the PCell; signoff/ant_l.toml and signoff/wanswitch.toml simulate that view
+ANT_L_VIEW := build/ant_l_view.spice
+
+layout: build/gds/ant_l.gds $(ANT_L_VIEW) doc/ant_l_layout.png
+build: $(ANT_L_VIEW)
+
+build/gds/ant_l.gds: layout/ant_l.py
+	$(KLAYOUT) -rd gds=$@ -r $<
+
+$(ANT_L_VIEW): build/gds/ant_l.gds layout/ant_l_view.py
+	$(KLAYOUT) -rd gds=$< -rd out=$@ -r layout/ant_l_view.py
+
+# the PCell's marker and no-fill layers cover the turns, so the picture shows the metals only
+doc/ant_l_layout.png: build/gds/ant_l.gds layout/picture.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd layers=134/0,133/0,126/0,126/25,8/0,1/0 -r layout/picture.py
 
 # crossings of the specification's ranges, outside CI; figures in doc/crossings.rst
 CROSS := signoff sim crossings/crossings.toml

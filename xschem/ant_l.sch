@@ -8,11 +8,11 @@ C {iopin.sym} -400 30 0 0 {name=p1 lab=ant}
 C {iopin.sym} -400 60 0 0 {name=p2 lab=vss}
 C {sg13g2_pr/inductor.sym} 0 0 0 0 {name=l_ant
 m=1
-device=inductor
+device=inductor2
 spiceprefix=X
 w=14e-6
-s=2.1e-6
-d=190e-6
+s=2.097e-6
+d=202.432e-6
 nr_r=3}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=ant}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vss}
