@@ -163,3 +163,29 @@ def test_the_bench_fails_without_its_environment():
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 1
     assert "p1db_dbm = failed" in done.stdout
+
+
+# trials of one level as (injection A, rectified A, loss dB), from a run at ss_hot whose bias ran away
+RUNAWAY = [(0.676e-6, 3.848e-6, 1.990), (0.849e-6, 1.696e-6, 2.112), (0.968e-6, 1.341e-6, 2.214),
+           (1.078e-6, 1.328e-6, 2.327), (1.300e-6, 1.703e-6, 2.635), (1.703e-6, 3.116e-6, 3.399)]
+
+
+def test_a_level_that_rectifies_more_than_every_injection_past_1_db_runs_away():
+    assert settled.runaway(RUNAWAY, 1.571)
+
+
+def test_a_level_still_short_of_1_db_does_not_count():
+    assert not settled.runaway(RUNAWAY, 2.5)
+    assert not settled.runaway(RUNAWAY[:4], 1.571)
+
+
+def test_a_trial_that_rectifies_less_than_it_injects_leaves_a_settled_state_possible():
+    trials = RUNAWAY[:3] + [(1.078e-6, 1.0e-6, 2.327)] + RUNAWAY[4:]
+    assert not settled.runaway(trials, 1.571)
+
+
+def test_losses_or_injections_out_of_order_are_not_a_runaway():
+    assert not settled.runaway(list(reversed(RUNAWAY)), 1.571)
+    swapped = RUNAWAY[:4] + [(1.300e-6, 1.703e-6, 3.399), (1.703e-6, 3.116e-6, 2.635)]
+    assert not settled.runaway(swapped, 1.571)
+    assert not settled.runaway(RUNAWAY[:1], 0.0)

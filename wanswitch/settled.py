@@ -84,6 +84,32 @@ class BenchError(Exception):
     """A simulation that failed or a state that did not settle."""
 
 
+class Runaway(BenchError):
+    """A level whose junctions rectify more than any tried injection, with the loss already
+    past the 1 dB point."""
+
+
+def runaway(trials, reference_loss, drop_db=1.0):
+    """True where the trials of one level show the bias running away beyond drop_db.
+
+    Each trial is (injection, rectified, loss). Once the nodes are lifted far enough that the
+    on devices lose gate drive, the loss and the swing on the inner nodes rise together, so the
+    rectified current grows faster than the injection that stands for it. When every trial
+    rectifies more than it injects and the loss rises with the injection up to drop_db past the
+    reference, the settled state lies beyond the last trial and compresses more than that.
+    """
+    if len(trials) < 2:
+        return False
+    injections = [trial[0] for trial in trials]
+    losses = [trial[2] for trial in trials]
+    if any(b <= a for a, b in zip(injections, injections[1:])):
+        return False
+    if any(b <= a for a, b in zip(losses, losses[1:])):
+        return False
+    return all(rectified > injection for injection, rectified, _ in trials) and \
+        losses[-1] >= reference_loss + drop_db
+
+
 def flat_top(text):
     """The body of wanswitch_analog as top-level lines, the core's substrate on its own node."""
     match = re.search(r"(?ims)^\.subckt\s+wanswitch_analog\s+([^\n]*)\n(.*?)^\.ends\b", text)
@@ -233,14 +259,15 @@ def staircase(bench):
             for level, stop in zip(LEVELS, edges)]
 
 
-def settle_level(bench, level, origin, per_amp, injection, shift, found):
+def settle_level(bench, level, origin, per_amp, injection, shift, found, reference_loss):
     """Iterate one level until its slow nodes receive no net mean current.
 
     shift is the rise of each slow node's mean over its starting value that the tone brings,
     and found the run whose node means place the midpoints, both from the level below or the
-    staircase at first.
+    staircase at first. reference_loss is the small-signal loss, against which a level that
+    runs away is recognised.
     """
-    trials, runs = [], []
+    trials, runs, history = [], [], []
     for attempt in range(MAX_RUNS):
         wanted = targets(origin, per_amp, injection, found)
         start = {key: wanted[key] - shift[key] for key in SET}
@@ -252,6 +279,7 @@ def settle_level(bench, level, origin, per_amp, injection, shift, found):
         missed = abs(found["state"][worst] - wanted[worst])
         trials.append((injection, found["rectified"]))
         runs.append((found["means"]["vb"], level - found["pout"]))
+        history.append((injection, found["rectified"], level - found["pout"]))
         following = p1db.next_injection(trials, per_amp["vb"], JUNCTION_VOLTS)
         tolerance = p1db.bias_tolerance(runs, LOSS_DB, SENSITIVITY_DB_PER_VOLT, TOLERANCE_VOLTS)
         node_tolerance = min(max(1.5 * tolerance, NODE_VOLTS[0]), NODE_VOLTS[1])
@@ -264,6 +292,9 @@ def settle_level(bench, level, origin, per_amp, injection, shift, found):
         if found["error_volts"] < tolerance and missed < node_tolerance:
             return found, moved
         injection, shift = following, moved
+    if runaway(history, reference_loss):
+        raise Runaway(f"{level} dBm rectifies more than every injection tried, up to a loss "
+                      f"{history[-1][2] - reference_loss:.2f} dB above the small-signal loss")
     raise BenchError(f"{level} dBm did not settle in {MAX_RUNS} runs")
 
 
@@ -286,7 +317,8 @@ def sweep(bench, every_level=False):
     first = max(onset - BELOW_ONSET, 0)
     if every_level:
         first = 0
-    settled, shift, found = [], None, None
+    settled, shift, found, beyond = [], None, None, None
+    reference_loss = unsettled[0]["level"] - unsettled[0]["pout"]
     for index, step in enumerate(unsettled):
         if index < first:
             settled.append(dict(step, injection=0.0, attempt=0))
@@ -296,11 +328,16 @@ def sweep(bench, every_level=False):
             found = step
         else:
             shift = {key: GROWTH * value for key, value in shift.items()}
-        result, shift = settle_level(bench, step["level"], origin, per_amp, first_guess(step, per_amp, settled),
-                                     shift, found)
+        try:
+            result, shift = settle_level(bench, step["level"], origin, per_amp, first_guess(step, per_amp, settled),
+                                         shift, found, reference_loss)
+        except Runaway as error:
+            say(f"  {error}, so it compresses by more than 1 dB once settled and the sweep stops")
+            beyond = step["level"]
+            break
         settled.append(result)
         found = result
-    return {"origin": origin, "per_amp": per_amp, "settled": settled, "unsettled": unsettled}
+    return {"origin": origin, "per_amp": per_amp, "settled": settled, "unsettled": unsettled, "beyond": beyond}
 
 
 def main(argv):
@@ -326,6 +363,9 @@ def main(argv):
         print("p1db_dbm = failed")
         return 1
 
+    beyond = record["beyond"]
+    if beyond is not None and not reached:
+        say(f"the settled 1 dB point lies between {point:+.0f} and {beyond:+d} dBm, so the lower end is printed")
     for step, before in zip(settled, unsettled):
         how = f"settled in {step['attempt']} runs" if step["attempt"] else "below the clamping onset"
         say(f"{step['level']:2d} dBm: loss {step['level'] - step['pout']:.3f} dB settled, "
@@ -333,7 +373,7 @@ def main(argv):
             f"vb {step['means']['vb']:.4f} V, lowest {step['lowest']:.3f} V, {how}")
     (Path(folder) / "settled.json").write_text(json.dumps(record, indent=1))
     say(f"{bench.runs} simulations, {bench.nanoseconds:.1f} ns in all")
-    if not reached:
+    if not reached and beyond is None:
         say(f"no 1 dB compression up to {point:+.0f} dBm available, so the ceiling is printed")
     print(f"p1db_dbm = {point:.6g}")
     return 0
