@@ -257,3 +257,120 @@ C {lab_pin.sym} 820 780 0 0 {name=l80 sig_type=std_logic lab=unsafe}
 C {lab_pin.sym} 860 810 0 1 {name=l81 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 780 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {W 2u: drives four lsdrv and 40 fF} 780 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 780 0 0 {name=c_hold
+model=cap_cmim
+w=6u
+l=6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1260 750 0 1 {name=l83 sig_type=std_logic lab=sense_b}
+C {lab_pin.sym} 1260 810 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {6u x 6u, 54 fF: holds sense_b low while VDD33 ramps} 1200 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=c_stack_1
+model=cap_cmim
+w=2.6u
+l=2.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 0 1010 0 1 {name=l85 sig_type=std_logic lab=stack1}
+C {lab_pin.sym} 0 1070 0 1 {name=l86 sig_type=std_logic lab=vdd33}
+T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} -60 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1040 0 0 {name=c_stack_2
+model=cap_cmim
+w=2.6u
+l=2.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 420 1010 0 1 {name=l87 sig_type=std_logic lab=stack2}
+C {lab_pin.sym} 420 1070 0 1 {name=l88 sig_type=std_logic lab=vdd33}
+T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 360 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1040 0 0 {name=c_stack_3
+model=cap_cmim
+w=2.6u
+l=2.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 840 1010 0 1 {name=l89 sig_type=std_logic lab=stack3}
+C {lab_pin.sym} 840 1070 0 1 {name=l90 sig_type=std_logic lab=vdd33}
+T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 780 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1040 0 0 {name=c_stack_4
+model=cap_cmim
+w=2.6u
+l=2.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1260 1010 0 1 {name=l91 sig_type=std_logic lab=stack4}
+C {lab_pin.sym} 1260 1070 0 1 {name=l92 sig_type=std_logic lab=vdd33}
+T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 1200 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 1040 0 0 {name=c_stack_5
+model=cap_cmim
+w=2.6u
+l=2.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1680 1010 0 1 {name=l93 sig_type=std_logic lab=stack5}
+C {lab_pin.sym} 1680 1070 0 1 {name=l94 sig_type=std_logic lab=vdd33}
+T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 1620 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1040 0 0 {name=c_stack_6
+model=cap_cmim
+w=2.6u
+l=2.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2100 1010 0 1 {name=l95 sig_type=std_logic lab=stack6}
+C {lab_pin.sym} 2100 1070 0 1 {name=l96 sig_type=std_logic lab=vdd33}
+T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 2040 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=c_stack_7
+model=cap_cmim
+w=2.6u
+l=2.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 1 {name=l97 sig_type=std_logic lab=stack7}
+C {lab_pin.sym} 0 1330 0 1 {name=l98 sig_type=std_logic lab=vdd33}
+T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} -60 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1300 0 0 {name=c_stack_8
+model=cap_cmim
+w=2.6u
+l=2.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 1 {name=l99 sig_type=std_logic lab=stack8}
+C {lab_pin.sym} 420 1330 0 1 {name=l100 sig_type=std_logic lab=vdd33}
+T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 360 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1300 0 0 {name=c_stack_9
+model=cap_cmim
+w=2.6u
+l=2.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 840 1270 0 1 {name=l101 sig_type=std_logic lab=stack9}
+C {lab_pin.sym} 840 1330 0 1 {name=l102 sig_type=std_logic lab=vdd33}
+T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 780 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1300 0 0 {name=c_stack_10
+model=cap_cmim
+w=2.6u
+l=2.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1260 1270 0 1 {name=l103 sig_type=std_logic lab=stack10}
+C {lab_pin.sym} 1260 1330 0 1 {name=l104 sig_type=std_logic lab=vdd33}
+T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 1200 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 1300 0 0 {name=c_stack_11
+model=cap_cmim
+w=2.6u
+l=2.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1680 1270 0 1 {name=l105 sig_type=std_logic lab=stack11}
+C {lab_pin.sym} 1680 1330 0 1 {name=l106 sig_type=std_logic lab=vdd33}
+T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 1620 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1300 0 0 {name=c_stack_12
+model=cap_cmim
+w=2.6u
+l=2.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2100 1270 0 1 {name=l107 sig_type=std_logic lab=stack12}
+C {lab_pin.sym} 2100 1330 0 1 {name=l108 sig_type=std_logic lab=vdd33}
+T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 2040 1350 0 0 0.15 0.15 {}
