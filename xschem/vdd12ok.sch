@@ -266,111 +266,147 @@ spiceprefix=X}
 C {lab_pin.sym} 1260 750 0 1 {name=l83 sig_type=std_logic lab=sense_b}
 C {lab_pin.sym} 1260 810 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {6u x 6u, 54 fF: holds sense_b low while VDD33 ramps} 1200 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=c_stack_1
-model=cap_cmim
-w=2.6u
-l=2.6u
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=m_cap_1
+l=1u
+w=2u
+ng=1
 m=1
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 1 {name=l85 sig_type=std_logic lab=stack1}
-C {lab_pin.sym} 0 1070 0 1 {name=l86 sig_type=std_logic lab=vdd33}
-T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} -60 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1040 0 0 {name=c_stack_2
-model=cap_cmim
-w=2.6u
-l=2.6u
+C {lab_pin.sym} 20 1010 0 1 {name=l85 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} -20 1040 0 0 {name=l86 sig_type=std_logic lab=stack1}
+C {lab_pin.sym} 20 1070 0 1 {name=l87 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 20 1040 0 1 {name=l88 sig_type=std_logic lab=vdd33}
+T {W/L 2u/1u, about 9 fF: gives stack1 a capacitance of its own} -60 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1040 0 0 {name=m_cap_2
+l=1u
+w=2u
+ng=1
 m=1
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 420 1010 0 1 {name=l87 sig_type=std_logic lab=stack2}
-C {lab_pin.sym} 420 1070 0 1 {name=l88 sig_type=std_logic lab=vdd33}
-T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 360 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1040 0 0 {name=c_stack_3
-model=cap_cmim
-w=2.6u
-l=2.6u
+C {lab_pin.sym} 440 1010 0 1 {name=l89 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 400 1040 0 0 {name=l90 sig_type=std_logic lab=stack2}
+C {lab_pin.sym} 440 1070 0 1 {name=l91 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 440 1040 0 1 {name=l92 sig_type=std_logic lab=vdd33}
+T {W/L 2u/1u, about 9 fF: gives stack2 a capacitance of its own} 360 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1040 0 0 {name=m_cap_3
+l=1u
+w=2u
+ng=1
 m=1
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 840 1010 0 1 {name=l89 sig_type=std_logic lab=stack3}
-C {lab_pin.sym} 840 1070 0 1 {name=l90 sig_type=std_logic lab=vdd33}
-T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 780 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1040 0 0 {name=c_stack_4
-model=cap_cmim
-w=2.6u
-l=2.6u
+C {lab_pin.sym} 860 1010 0 1 {name=l93 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 820 1040 0 0 {name=l94 sig_type=std_logic lab=stack3}
+C {lab_pin.sym} 860 1070 0 1 {name=l95 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 860 1040 0 1 {name=l96 sig_type=std_logic lab=vdd33}
+T {W/L 2u/1u, about 9 fF: gives stack3 a capacitance of its own} 780 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1040 0 0 {name=m_cap_4
+l=1u
+w=2u
+ng=1
 m=1
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1260 1010 0 1 {name=l91 sig_type=std_logic lab=stack4}
-C {lab_pin.sym} 1260 1070 0 1 {name=l92 sig_type=std_logic lab=vdd33}
-T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 1200 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 1040 0 0 {name=c_stack_5
-model=cap_cmim
-w=2.6u
-l=2.6u
+C {lab_pin.sym} 1280 1010 0 1 {name=l97 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 1240 1040 0 0 {name=l98 sig_type=std_logic lab=stack4}
+C {lab_pin.sym} 1280 1070 0 1 {name=l99 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 1280 1040 0 1 {name=l100 sig_type=std_logic lab=vdd33}
+T {W/L 2u/1u, about 9 fF: gives stack4 a capacitance of its own} 1200 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1040 0 0 {name=m_cap_5
+l=1u
+w=2u
+ng=1
 m=1
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1680 1010 0 1 {name=l93 sig_type=std_logic lab=stack5}
-C {lab_pin.sym} 1680 1070 0 1 {name=l94 sig_type=std_logic lab=vdd33}
-T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 1620 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1040 0 0 {name=c_stack_6
-model=cap_cmim
-w=2.6u
-l=2.6u
+C {lab_pin.sym} 1700 1010 0 1 {name=l101 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 1660 1040 0 0 {name=l102 sig_type=std_logic lab=stack5}
+C {lab_pin.sym} 1700 1070 0 1 {name=l103 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 1700 1040 0 1 {name=l104 sig_type=std_logic lab=vdd33}
+T {W/L 2u/1u, about 9 fF: gives stack5 a capacitance of its own} 1620 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1040 0 0 {name=m_cap_6
+l=1u
+w=2u
+ng=1
 m=1
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2100 1010 0 1 {name=l95 sig_type=std_logic lab=stack6}
-C {lab_pin.sym} 2100 1070 0 1 {name=l96 sig_type=std_logic lab=vdd33}
-T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 2040 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=c_stack_7
-model=cap_cmim
-w=2.6u
-l=2.6u
+C {lab_pin.sym} 2120 1010 0 1 {name=l105 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 2080 1040 0 0 {name=l106 sig_type=std_logic lab=stack6}
+C {lab_pin.sym} 2120 1070 0 1 {name=l107 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 2120 1040 0 1 {name=l108 sig_type=std_logic lab=vdd33}
+T {W/L 2u/1u, about 9 fF: gives stack6 a capacitance of its own} 2040 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=m_cap_7
+l=1u
+w=2u
+ng=1
 m=1
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 1 {name=l97 sig_type=std_logic lab=stack7}
-C {lab_pin.sym} 0 1330 0 1 {name=l98 sig_type=std_logic lab=vdd33}
-T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} -60 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1300 0 0 {name=c_stack_8
-model=cap_cmim
-w=2.6u
-l=2.6u
+C {lab_pin.sym} 20 1270 0 1 {name=l109 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} -20 1300 0 0 {name=l110 sig_type=std_logic lab=stack7}
+C {lab_pin.sym} 20 1330 0 1 {name=l111 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 20 1300 0 1 {name=l112 sig_type=std_logic lab=vdd33}
+T {W/L 2u/1u, about 9 fF: gives stack7 a capacitance of its own} -60 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1300 0 0 {name=m_cap_8
+l=1u
+w=2u
+ng=1
 m=1
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 420 1270 0 1 {name=l99 sig_type=std_logic lab=stack8}
-C {lab_pin.sym} 420 1330 0 1 {name=l100 sig_type=std_logic lab=vdd33}
-T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 360 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1300 0 0 {name=c_stack_9
-model=cap_cmim
-w=2.6u
-l=2.6u
+C {lab_pin.sym} 440 1270 0 1 {name=l113 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 400 1300 0 0 {name=l114 sig_type=std_logic lab=stack8}
+C {lab_pin.sym} 440 1330 0 1 {name=l115 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 440 1300 0 1 {name=l116 sig_type=std_logic lab=vdd33}
+T {W/L 2u/1u, about 9 fF: gives stack8 a capacitance of its own} 360 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1300 0 0 {name=m_cap_9
+l=1u
+w=2u
+ng=1
 m=1
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 840 1270 0 1 {name=l101 sig_type=std_logic lab=stack9}
-C {lab_pin.sym} 840 1330 0 1 {name=l102 sig_type=std_logic lab=vdd33}
-T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 780 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1300 0 0 {name=c_stack_10
-model=cap_cmim
-w=2.6u
-l=2.6u
+C {lab_pin.sym} 860 1270 0 1 {name=l117 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 820 1300 0 0 {name=l118 sig_type=std_logic lab=stack9}
+C {lab_pin.sym} 860 1330 0 1 {name=l119 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 860 1300 0 1 {name=l120 sig_type=std_logic lab=vdd33}
+T {W/L 2u/1u, about 9 fF: gives stack9 a capacitance of its own} 780 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1300 0 0 {name=m_cap_10
+l=1u
+w=2u
+ng=1
 m=1
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1260 1270 0 1 {name=l103 sig_type=std_logic lab=stack10}
-C {lab_pin.sym} 1260 1330 0 1 {name=l104 sig_type=std_logic lab=vdd33}
-T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 1200 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 1300 0 0 {name=c_stack_11
-model=cap_cmim
-w=2.6u
-l=2.6u
+C {lab_pin.sym} 1280 1270 0 1 {name=l121 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 1240 1300 0 0 {name=l122 sig_type=std_logic lab=stack10}
+C {lab_pin.sym} 1280 1330 0 1 {name=l123 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 1280 1300 0 1 {name=l124 sig_type=std_logic lab=vdd33}
+T {W/L 2u/1u, about 9 fF: gives stack10 a capacitance of its own} 1200 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1300 0 0 {name=m_cap_11
+l=1u
+w=2u
+ng=1
 m=1
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1680 1270 0 1 {name=l105 sig_type=std_logic lab=stack11}
-C {lab_pin.sym} 1680 1330 0 1 {name=l106 sig_type=std_logic lab=vdd33}
-T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 1620 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1300 0 0 {name=c_stack_12
-model=cap_cmim
-w=2.6u
-l=2.6u
+C {lab_pin.sym} 1700 1270 0 1 {name=l125 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 1660 1300 0 0 {name=l126 sig_type=std_logic lab=stack11}
+C {lab_pin.sym} 1700 1330 0 1 {name=l127 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 1700 1300 0 1 {name=l128 sig_type=std_logic lab=vdd33}
+T {W/L 2u/1u, about 9 fF: gives stack11 a capacitance of its own} 1620 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1300 0 0 {name=m_cap_12
+l=1u
+w=2u
+ng=1
 m=1
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2100 1270 0 1 {name=l107 sig_type=std_logic lab=stack12}
-C {lab_pin.sym} 2100 1330 0 1 {name=l108 sig_type=std_logic lab=vdd33}
-T {2.6u x 2.6u, 10 fF: gives the inner node a capacitance of its own} 2040 1350 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 1270 0 1 {name=l129 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 2080 1300 0 0 {name=l130 sig_type=std_logic lab=stack12}
+C {lab_pin.sym} 2120 1330 0 1 {name=l131 sig_type=std_logic lab=vdd33}
+C {lab_pin.sym} 2120 1300 0 1 {name=l132 sig_type=std_logic lab=vdd33}
+T {W/L 2u/1u, about 9 fF: gives stack12 a capacitance of its own} 2040 1350 0 0 0.15 0.15 {}
