@@ -7,6 +7,20 @@ TOP := wanswitch_analog
 NETLIST := build/netlist
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
+# python environment from requirements.txt; the stamp stands for a finished install, because
+# .venv/bin/python is a link that keeps the age of the system's interpreter
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+VENV_READY := $(VENV)/.installed
+
+.PHONY: venv
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-input --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
 .PHONY: netlist
 netlist: $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS) $(TOP)))
 
@@ -23,30 +37,66 @@ $(NETLIST)/$(TOP).spice: $(addprefix xschem/,$(addsuffix .sch,$(CELLS)) $(addsuf
 
 # detector threshold (20 mismatch samples) and start-up at every corner
 .PHONY: detector
-detector: netlist
+detector: $(VENV_READY) netlist
 	signoff sim signoff/wanswitch.toml detector startup -j 2
 
 # pytest on the measurement code, then the whole sign-off of each configuration
 .PHONY: test
-test:
-	.venv/bin/python -m pytest -q tests
+test: $(VENV_READY)
+	$(PYTHON) -m pytest -q tests
 	signoff run signoff/sw_core.toml
 	signoff run signoff/wanswitch.toml
 
-# RF benches by hand, one corner at a time
+# benches by hand, one corner at a time. CORNER, MODE and VIEW are checked against the corners of
+# the locked limits and the choices of each target while make reads this file, before anything
+# is built or run, and every run goes to a folder of its own through wanswitch.rundir, which
+# replaces the last good results only when the new run succeeds.
+LIMITS := signoff/wanswitch.limits.toml
+CORNERS := $(shell awk '/^\[/ { inside = ($$0 == "[[corner]]") } inside && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(LIMITS))
+RUNS := build/runs
+
 CORNER ?= tt
 MODE ?= tx
 VIEW ?= sch
 
-.PHONY: sp p1db ripple
-sp: netlist
-	.venv/bin/python -m wanswitch.spot $(MODE) $(CORNER) $(VIEW)
+# the modes and views of each target; ripple and wake check MODE and VIEW only when given
+MODES_sp := tx rx
+VIEWS_sp := sch ext model
+MODES_p1db := tx
+VIEWS_p1db := sch ext
+MODES_ripple := tx
+VIEWS_ripple := ext
+MODES_wake :=
+VIEWS_wake := ext
 
-p1db: netlist
-	@test "$(MODE)" = tx || { echo "the p1db bench drives the TX throw only" >&2; exit 1; }
-	@test "$(VIEW)" = sch || test "$(VIEW)" = ext || { echo "the p1db bench has the views sch and ext" >&2; exit 1; }
-	signoff sim signoff/wanswitch.toml p1db --corner $(CORNER) --out build/p1db_$(CORNER)_$(VIEW) \
-	  $(if $(filter sch,$(VIEW)),--schematic)
+comma := ,
+given = $(filter-out undefined default file,$(origin $(1)))
+refuse = $(error make $(1): $(2))
+allowed = $(if $(2),$(1) is one of: $(2),make $(3) takes no $(1))
+choose = $(if $(and $(filter 1,$(words $($(2)))),$(filter $(3),$($(2)))),,$(call refuse,$(1),$(2)=$($(2)) is not allowed$(comma) $(call allowed,$(2),$(3),$(1))))
+
+ifeq ($(strip $(CORNERS)),)
+  ifneq ($(filter sp p1db ripple wake model,$(MAKECMDGOALS)),)
+    $(error make: no corner names could be read from $(LIMITS))
+  endif
+endif
+
+define check_target
+$(call choose,$(1),CORNER,$(CORNERS))
+$(if $(or $(filter sp p1db,$(1)),$(call given,MODE)),$(call choose,$(1),MODE,$(MODES_$(1))))
+$(if $(or $(filter sp p1db,$(1)),$(call given,VIEW)),$(call choose,$(1),VIEW,$(VIEWS_$(1))))
+endef
+
+$(foreach target,sp p1db ripple wake,$(if $(filter $(target),$(MAKECMDGOALS)),$(eval $(call check_target,$(target)))))
+
+.PHONY: sp p1db ripple
+sp: $(VENV_READY) netlist
+	$(PYTHON) -m wanswitch.rundir $(RUNS)/sp_$(MODE)_$(CORNER)_$(VIEW) \
+	  '$(PYTHON) -m wanswitch.spot $(MODE) $(CORNER) $(VIEW) "$$RUN"'
+
+p1db: $(VENV_READY) netlist
+	$(PYTHON) -m wanswitch.rundir $(RUNS)/p1db_$(CORNER)_$(VIEW) \
+	  'signoff sim signoff/wanswitch.toml p1db --corner $(CORNER) --out "$$RUN" $(if $(filter sch,$(VIEW)),--schematic)'
 
 # settled P1dB at ss_hot on the extracted core against every level iterated and long direct
 # runs, outside CI; figures in doc/p1db.rst
@@ -54,29 +104,35 @@ P1DB_CHECK := build/p1db_validate
 P1DB_RUN := $(P1DB_CHECK)/spec/p1db/ss_hot
 
 .PHONY: p1db-validate
-p1db-validate: netlist
+p1db-validate: $(VENV_READY) netlist
 	rm -rf $(P1DB_CHECK)
 	signoff sim signoff/wanswitch.toml p1db --corner ss_hot --out $(P1DB_CHECK)
 	mkdir -p $(P1DB_CHECK)/every
 	SIGNOFF_DIR=$(abspath $(P1DB_CHECK)/every) SIGNOFF_HEADER=$(abspath $(P1DB_RUN)/header.spice) \
 	  SIGNOFF_NETLIST=$(abspath $(P1DB_RUN)/cells.spice) SPICE_USERINIT_DIR=$(abspath $(P1DB_CHECK)/spice) \
-	  .venv/bin/python -m wanswitch.settled --every-level | tee $(P1DB_CHECK)/every.log
-	.venv/bin/python -m wanswitch.drift $(P1DB_RUN) 1000
-	.venv/bin/python -m wanswitch.p1db_plot $(P1DB_RUN) $(P1DB_CHECK)/every doc/p1db_ss_hot.png
+	  $(PYTHON) -m wanswitch.settled --every-level | tee $(P1DB_CHECK)/every.log
+	$(PYTHON) -m wanswitch.drift $(P1DB_RUN) 1000
+	$(PYTHON) -m wanswitch.p1db_plot $(P1DB_RUN) $(P1DB_CHECK)/every doc/p1db_ss_hot.png
 
-ripple: netlist
-	signoff sim signoff/wanswitch.toml ripple --corner $(CORNER)
+ripple: $(VENV_READY) netlist
+	$(PYTHON) -m wanswitch.rundir $(RUNS)/ripple_$(CORNER) \
+	  'signoff sim signoff/wanswitch.toml ripple --corner $(CORNER) --out "$$RUN"'
 
-# wake-up from a power-down release, at the corner's own VDD33
-VDD33_tt := 3.3
-VDD33_ss_hot := 3.0
-VDD33_ss_cold := 3.0
-VDD33_ff_hot := 3.6
-VDD33 ?= $(VDD33_$(CORNER))
+# wake-up from a power-down release, at the corner's own VDD33 unless VDD33 is given
+corner_vdd = $(shell awk -v corner='$(1)' '/^\[/ { inside = ($$0 == "[[corner]]"); name = "" } inside && $$1 == "name" { gsub(/"/, "", $$3); name = $$3 } inside && $$1 == "vdd" && name == corner { print $$3 }' $(LIMITS))
+VDD33 ?= $(call corner_vdd,$(CORNER))
+digits = $(strip $(subst 0,,$(subst 1,,$(subst 2,,$(subst 3,,$(subst 4,,$(subst 5,,$(subst 6,,$(subst 7,,$(subst 8,,$(subst 9,,$(subst .,,$(1)))))))))))))
+
+ifneq ($(filter wake,$(MAKECMDGOALS)),)
+  ifneq ($(or $(call digits,$(VDD33)),$(filter-out 1,$(words $(VDD33)))),)
+    $(call refuse,wake,VDD33=$(VDD33) is not allowed$(comma) VDD33 is a number in volts)
+  endif
+endif
 
 .PHONY: wake
-wake: netlist cosim
-	signoff sim signoff/wanswitch.toml system --corner $(CORNER) --at vdd=$(VDD33)
+wake: $(VENV_READY) netlist cosim
+	$(PYTHON) -m wanswitch.rundir $(RUNS)/wake_$(CORNER)_$(VDD33) \
+	  'signoff sim signoff/wanswitch.toml system --corner $(CORNER) --at vdd=$(VDD33) --out "$$RUN"'
 
 # sequencer: directed test, d_cosim library and gate-level netlist
 SEQ_RTL := rtl/seq_clock_gate.sv rtl/seq.sv
@@ -133,40 +189,55 @@ extract: build/gds/sw_core.gds $(NETLIST)/sw_core.spice
 CROSS := signoff sim crossings/crossings.toml
 
 .PHONY: crossings
-crossings: build
+crossings: $(VENV_READY) build
 	$(CROSS) lsdrv vdd12ok startup --corner sf_cold,sf_hot,fs_cold,fs_hot,ff_cold,ff_hot_low --out build/crossings/blocks -j 2
 	$(CROSS) sp_tx sp_rx --corner ff_cold,ff_hot_low,ss_hot_bcs,ff_hot_wcs --out build/crossings/sp -j 2
 	$(CROSS) detector --corner ss_hot_bcs,ff_hot_wcs --samples 5 --out build/crossings/detector -j 2
 	$(CROSS) startup system --corner ss_hot_bcs,ff_hot_wcs --out build/crossings/system -j 2
+	$(CROSS) system --corner sf_cold,sf_hot,fs_cold,fs_hot --out build/crossings/system_skew -j 2
 
 # sequencer through the stock OpenROAD flow at slow and fast corners, into build/flow
 .PHONY: flow
-flow:
-	SIGNOFF_DIR=build/flow .venv/bin/python -m wanswitch.flow
+flow: $(VENV_READY)
+	SIGNOFF_DIR=build/flow $(PYTHON) -m wanswitch.flow
 
-# behavioural model at every corner: band sweeps (Touchstone, both modes) and a table in build/model
-MODEL := build/model
+# behavioural model at every corner, or at CORNER when it is given: band sweeps (Touchstone, both
+# modes) and a table in build/model or build/model_CORNER
+MODEL_CORNER = $(if $(call given,CORNER),$(CORNER))
+MODEL = build/model$(if $(MODEL_CORNER),_$(MODEL_CORNER))
+
+ifneq ($(filter model,$(MAKECMDGOALS)),)
+  ifneq ($(call given,CORNER),)
+    $(call choose,model,CORNER,$(CORNERS))
+  endif
+  ifneq ($(call given,MODE),)
+    $(call choose,model,MODE,)
+  endif
+  ifneq ($(call given,VIEW),)
+    $(call choose,model,VIEW,)
+  endif
+endif
 
 .PHONY: model
-model: netlist
-	rm -rf $(MODEL)
-	signoff sim signoff/wanswitch.toml model --out $(MODEL)/sim -j 2
-	.venv/bin/python -m wanswitch.modelbench --table $(MODEL)/sim $(MODEL)
+model: $(VENV_READY) netlist
+	$(PYTHON) -m wanswitch.rundir $(MODEL) \
+	  'signoff sim signoff/wanswitch.toml model $(if $(MODEL_CORNER),--corner $(MODEL_CORNER)) --out "$$RUN/sim" -j 2 && \
+	   $(PYTHON) -m wanswitch.modelbench --table "$$RUN/sim" "$$RUN"'
 
 # two-tone IIP3 of the transistors at tt against the model's, outside CI; figures in doc/model.rst
 TWOTONE := build/twotone
 TWOTONE_RUN := $(TWOTONE)/model/spec/model/tt
 
 .PHONY: twotone
-twotone: netlist
+twotone: $(VENV_READY) netlist
 	rm -rf $(TWOTONE)
 	signoff sim signoff/wanswitch.toml model --corner tt --out $(TWOTONE)/model
 	SIGNOFF_DIR=$(abspath $(TWOTONE)/run) SIGNOFF_HEADER=$(abspath $(TWOTONE_RUN)/header.spice) \
 	  SIGNOFF_NETLIST=$(abspath $(TWOTONE_RUN)/cells.spice) SPICE_USERINIT_DIR=$(abspath $(TWOTONE)/model/spice) \
-	  .venv/bin/python -m wanswitch.twotone $(TWOTONE_RUN) > $(TWOTONE)/twotone.log; status=$$?; cat $(TWOTONE)/twotone.log; exit $$status
+	  $(PYTHON) -m wanswitch.twotone $(TWOTONE_RUN) > $(TWOTONE)/twotone.log; status=$$?; cat $(TWOTONE)/twotone.log; exit $$status
 
 # datasheet from the sign-off run in build/signoff/wanswitch (make test); doc/datasheet.rst and its
 # plots are generated, and committed with their generator
 .PHONY: datasheet
-datasheet:
-	.venv/bin/python -m wanswitch.datasheet build/signoff/wanswitch
+datasheet: $(VENV_READY)
+	$(PYTHON) -m wanswitch.datasheet build/signoff/wanswitch

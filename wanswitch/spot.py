@@ -1,4 +1,5 @@
-"""make sp: python -m wanswitch.spot MODE CORNER VIEW runs sp_MODE through signoff and prints the spot table."""
+"""make sp: python -m wanswitch.spot MODE CORNER VIEW OUT runs sp_MODE through signoff into OUT and prints
+the spot table."""
 
 import re
 import subprocess
@@ -31,16 +32,15 @@ def view_of(run):
 
 
 def table(net, mode, view):
-    lines = [f"{'GHz':>7}  {'IL dB':>7}  {'iso dB':>7}  {'S11 dB':>7}  view"]
+    lines = [f"{'GHz':>7}  {'IL dB':>7}  {'iso dB':>7}  {'S11 dB':>7}  {'S22 dB':>7}  view"]
     for frequency, figures in spot_figures(net, mode).items():
         lines.append(f"{frequency / 1e9:7.3f}  {figures['il_db']:7.2f}  {figures['iso_db']:7.2f}  "
-                     f"{figures['s11_db']:7.2f}  {view}")
+                     f"{figures['s11_db']:7.2f}  {figures['s22_db']:7.2f}  {view}")
     return "\n".join(lines)
 
 
-def model_spot(mode, corner):
+def model_spot(mode, corner, out):
     """The model's spot table, from a run of the model bench at the corner."""
-    out = Path(f"build/model_spot/{corner}")
     command = ["signoff", "sim", "signoff/wanswitch.toml", "model", "--corner", corner, "--out", str(out)]
     if subprocess.run(command).returncode != 0:
         return 1
@@ -53,18 +53,21 @@ def model_spot(mode, corner):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[0] not in THROWS or argv[2] not in VIEWS:
-        print("usage: python -m wanswitch.spot tx|rx CORNER sch|ext|model", file=sys.stderr)
+    if len(argv) != 4 or argv[0] not in THROWS or argv[2] not in VIEWS:
+        print("usage: python -m wanswitch.spot tx|rx CORNER sch|ext|model OUT", file=sys.stderr)
         return 2
-    mode, corner, view = argv
+    mode, corner, view, out = argv
+    out = Path(out)
     if view == "model":
-        return model_spot(mode, corner)
+        return model_spot(mode, corner, out)
 
     bench = f"sp_{mode}"
-    command = ["signoff", "sim", "signoff/wanswitch.toml", bench, "--corner", corner] + (["--schematic"] if view == "sch" else [])
+    command = ["signoff", "sim", "signoff/wanswitch.toml", bench, "--corner", corner, "--out", str(out)]
+    if view == "sch":
+        command.append("--schematic")
     if subprocess.run(command).returncode != 0:
         return 1
-    run = Path(f"build/signoff/wanswitch.sim.{bench}/spec/{bench}/{corner}")
+    run = out / "spec" / bench / corner
     made = view_of(run)
     if made != VIEWS[view]:
         print(f"asked for the {VIEWS[view]} view, but the run simulated the {made} core", file=sys.stderr)
