@@ -1,5 +1,7 @@
+import numpy as np
 import pytest
 
+import rawcases
 from wanswitch import datasheet
 
 
@@ -38,3 +40,35 @@ def test_a_row_without_a_figure_stays_open():
 def test_a_missing_run_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_values(tmp_path)
+
+
+def sp_runs(folder, s22, modes=("tx", "rx")):
+    frequency = np.linspace(2.400e9, 2.4835e9, 12)
+    for mode in modes:
+        for offset, corner in enumerate(datasheet.CORNERS):
+            run = folder / "spec" / f"sp_{mode}" / corner
+            run.mkdir(parents=True)
+            rawcases.write_sp(run / f"sp_{mode}.raw", frequency,
+                              rawcases.switch_s(frequency, mode, 1.2, 40.0, -18.0, s22[mode] + offset))
+
+
+def test_port_match_reads_each_throw_at_each_corner(tmp_path):
+    sp_runs(tmp_path, {"tx": -16.0, "rx": -21.0})
+    rows = datasheet.port_match(tmp_path)
+    assert rows == [("TX in TX mode (dB)", "-16.0", "-15.0", "-14.0", "-13.0"),
+                    ("RX in RX mode (dB)", "-21.0", "-20.0", "-19.0", "-18.0")]
+
+
+def test_port_match_fails_without_an_rx_run(tmp_path):
+    sp_runs(tmp_path, {"tx": -16.0}, modes=("tx",))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.port_match(tmp_path)
+
+
+def test_port_match_catches_a_swapped_throw(tmp_path):
+    sp_runs(tmp_path, {"tx": -16.0, "rx": -21.0})
+    wrong = tmp_path / "spec" / "sp_rx" / "ss_hot" / "sp_rx.raw"
+    frequency = np.linspace(2.400e9, 2.4835e9, 12)
+    rawcases.write_sp(wrong, frequency, rawcases.switch_s(frequency, "tx", 1.2, 40.0, -18.0, -20.0))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.port_match(tmp_path)

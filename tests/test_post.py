@@ -31,14 +31,30 @@ def test_sp_post_prints_the_band_figures_and_writes_the_network(tmp_path):
     done = post(tmp_path, "sp", "rx")
     assert done.returncode == 0, done.stderr
     assert {name: float(value) for name, value in figures(done.stdout).items()} == {
-        "il_db": 1.4, "iso_db": 33.0, "s11_db": -16.0}
+        "il_db": 1.4, "iso_db": 33.0, "s11_db": -16.0, "s22_db": -20.0}
     assert (tmp_path / "sp_rx.s3p").is_file()
+
+
+def test_sp_post_prints_the_match_of_the_tx_port(tmp_path):
+    frequency = np.linspace(2.400e9, 2.4835e9, 12)
+    s22 = np.linspace(-15.0, -13.4, frequency.size)
+    rawcases.write_sp(tmp_path / "sp_tx.raw", frequency, rawcases.switch_s(frequency, "tx", 1.5, 43.8, -17.5, s22))
+    done = post(tmp_path, "sp", "tx")
+    assert done.returncode == 0, done.stderr
+    assert float(figures(done.stdout)["s22_db"]) == -13.4
 
 
 def test_sp_post_fails_on_a_missing_raw_file(tmp_path):
     done = post(tmp_path, "sp", "tx")
     assert done.returncode != 0
-    assert figures(done.stdout) == {"il_db": "failed", "iso_db": "failed", "s11_db": "failed"}
+    assert figures(done.stdout) == {"il_db": "failed", "iso_db": "failed", "s11_db": "failed", "s22_db": "failed"}
+
+
+def test_sp_post_fails_on_a_garbled_raw_file(tmp_path):
+    (tmp_path / "sp_rx.raw").write_bytes(np.random.default_rng(9).bytes(4096))
+    done = post(tmp_path, "sp", "rx")
+    assert done.returncode != 0
+    assert figures(done.stdout) == {"il_db": "failed", "iso_db": "failed", "s11_db": "failed", "s22_db": "failed"}
 
 
 def test_core_post_prints_the_worse_isolation_of_both_modes(tmp_path):

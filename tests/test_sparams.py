@@ -16,9 +16,9 @@ def network(s, frequency=BAND):
 @pytest.mark.parametrize("mode", ["tx", "rx"])
 def test_figures_from_a_raw_file(tmp_path, mode):
     path = tmp_path / f"sp_{mode}.raw"
-    rawcases.write_sp(path, BAND, rawcases.switch_s(BAND, mode, 1.3, 31.0, -14.0))
+    rawcases.write_sp(path, BAND, rawcases.switch_s(BAND, mode, 1.3, 31.0, -14.0, -13.4))
     figures = sparams.band_figures(sparams.network(path), mode)
-    assert figures == pytest.approx({"il_db": 1.3, "iso_db": 31.0, "s11_db": -14.0}, abs=1e-9)
+    assert figures == pytest.approx({"il_db": 1.3, "iso_db": 31.0, "s11_db": -14.0, "s22_db": -13.4}, abs=1e-9)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -26,8 +26,28 @@ def test_worst_in_band_whichever_end_it_is_at(order):
     il = np.linspace(1.0, 1.6, BAND.size)[::order]
     iso = np.linspace(40.0, 28.0, BAND.size)[::order]
     s11 = np.linspace(-20.0, -11.0, BAND.size)[::order]
-    figures = sparams.band_figures(network(rawcases.switch_s(BAND, "tx", il, iso, s11)), "tx")
-    assert figures == pytest.approx({"il_db": 1.6, "iso_db": 28.0, "s11_db": -11.0})
+    s22 = np.linspace(-9.0, -24.0, BAND.size)[::order]
+    figures = sparams.band_figures(network(rawcases.switch_s(BAND, "tx", il, iso, s11, s22)), "tx")
+    assert figures == pytest.approx({"il_db": 1.6, "iso_db": 28.0, "s11_db": -11.0, "s22_db": -9.0})
+
+
+@pytest.mark.parametrize("mode, port", [("tx", 1), ("rx", 2)])
+def test_s22_is_the_match_of_the_throw_in_use(mode, port):
+    s = rawcases.switch_s(BAND, mode, 1.2, 35.0, -15.0, -13.4)
+    assert 20 * np.log10(abs(s[0, port, port])) == pytest.approx(-13.4)
+    assert sparams.band_figures(network(s), mode)["s22_db"] == pytest.approx(-13.4)
+
+    # the off throw reflects almost everything, so reading its port instead would show -0.9 dB
+    other = 3 - port
+    s[:, other, other] = 10 ** (-30 / 20)
+    assert sparams.band_figures(network(s), mode)["s22_db"] == pytest.approx(-13.4)
+
+
+def test_s22_is_not_the_antenna_match():
+    s = rawcases.switch_s(BAND, "rx", 1.2, 35.0, -26.0, -11.0)
+    figures = sparams.band_figures(network(s), "rx")
+    assert figures["s22_db"] == pytest.approx(-11.0)
+    assert figures["s11_db"] == pytest.approx(-26.0)
 
 
 def test_worst_in_band_ignores_points_outside_the_band():

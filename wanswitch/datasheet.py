@@ -155,6 +155,22 @@ def wide_network(run, mode, corner):
         raise DatasheetError(str(error)) from error
 
 
+def port_match(run):
+    """Worst in-band S22 of the throw in use, per mode and corner, from the sp benches' band runs."""
+    rows = []
+    for mode in MODES:
+        values = []
+        for corner in CORNERS:
+            path = run / "spec" / f"sp_{mode}" / corner / f"sp_{mode}.raw"
+            try:
+                figures = sparams.band_figures(sparams.network(path), mode)
+            except (RawError, sparams.PortError) as error:
+                raise DatasheetError(str(error)) from error
+            values.append(f"{figures['s22_db']:.1f}")
+        rows.append((f"{mode.upper()} in {mode.upper()} mode (dB)", *values))
+    return rows
+
+
 def model_network(run, mode, corner):
     import skrf
 
@@ -284,6 +300,7 @@ def write(run):
     plot_compression(run, PLOTS["compression"])
     plot_wake(run, PLOTS["wake"])
     shares = currents(run)
+    match = port_match(run)
 
     def share(corner, name):
         value = shares.get((corner, name))
@@ -337,6 +354,13 @@ def write(run):
         "",
         f".. image:: {PLOTS['sparams'].name}",
         "",
+        "Port match",
+        "----------",
+        "",
+        "Return loss at the port of the throw in use (TX in TX mode, RX in RX mode), worst in band, "
+        "from the same sp runs. The specification sets no limit on it.",
+        "",
+        table(("S22", *CORNERS), match),
         "Compression",
         "-----------",
         "",

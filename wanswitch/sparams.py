@@ -62,17 +62,20 @@ def in_band(net, band=BAND, tolerance=1.0):
 
 
 def curves(net, mode):
-    """Insertion loss, isolation (both positive dB) and antenna S11 (dB) at every frequency."""
+    """Insertion loss, isolation (both positive dB), antenna S11 and the on throw's own match S22 (dB)
+    at every frequency."""
     on, off = _throws(mode)
     return {
         "il_db": -_db(net.s[:, on, 0]),
         "iso_db": -_db(net.s[:, off, 0]),
         "s11_db": _db(net.s[:, 0, 0]),
+        "s22_db": _db(net.s[:, on, on]),
     }
 
 
 def band_figures(net, mode, band=BAND):
-    """The worst value of each figure in band: the largest loss, the smallest isolation, the largest S11."""
+    """The worst value of each figure in band: the largest loss, the smallest isolation, the largest
+    S11 and S22."""
     check_ports(net, mode)
     inside = in_band(net, band)
     values = curves(net, mode)
@@ -80,6 +83,7 @@ def band_figures(net, mode, band=BAND):
         "il_db": float(np.max(values["il_db"][inside])),
         "iso_db": float(np.min(values["iso_db"][inside])),
         "s11_db": float(np.max(values["s11_db"][inside])),
+        "s22_db": float(np.max(values["s22_db"][inside])),
     }
 
 

@@ -37,15 +37,16 @@ def write_raw(path, plotname, names, columns, complex_values=False):
         handle.write(data.astype("<f8").tobytes())
 
 
-def switch_s(frequency, mode, il_db, iso_db, s11_db):
-    """A 3x3 S matrix per frequency with the given magnitudes (port 1 ANT, 2 TX, 3 RX)."""
+def switch_s(frequency, mode, il_db, iso_db, s11_db, s22_db=-20.0):
+    """A 3x3 S matrix per frequency with the given magnitudes (port 1 ANT, 2 TX, 3 RX); s22_db is the
+    match of the on throw, and the off throw reflects 0.9."""
     on, off = (1, 2) if mode == TX else (2, 1)
     s = np.zeros((len(frequency), 3, 3), dtype=complex)
     phase = np.exp(-1j * 2 * np.pi * frequency * 50e-12)
     s[:, 0, 0] = 10 ** (np.asarray(s11_db) / 20) * phase
     s[:, on, 0] = s[:, 0, on] = 10 ** (-np.asarray(il_db) / 20) * phase
     s[:, off, 0] = s[:, 0, off] = 10 ** (-np.asarray(iso_db) / 20) * phase
-    s[:, on, on] = 0.1
+    s[:, on, on] = 10 ** (np.asarray(s22_db) / 20) * phase
     s[:, off, off] = 0.9
     s[:, on, off] = s[:, off, on] = 10 ** (-60 / 20)
     return s

@@ -2,7 +2,8 @@ from . import PostError, emit, run_folder
 from .. import sparams
 from ..raw import RawError
 
-FIGURES = ("il_db", "iso_db", "s11_db")
+# s22_db is the on throw's own port match (TX in sp_tx, RX in sp_rx) and has no row
+FIGURES = ("il_db", "iso_db", "s11_db", "s22_db")
 
 
 def main(args):
