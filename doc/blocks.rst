@@ -71,9 +71,15 @@ absent the load is fully on and holds ``sense`` at VDD33. Once VDD12 is up
 the gated devices are weak and the diode cuts the current further. Three hv
 inverters turn ``sense`` into ``safe_b``, so ``safe_b`` stays low until VDD12
 has passed about 0.7 V. A 54 fF cap_cmim from ``sense`` to VDD33 makes
-``sense`` follow a fast VDD33 ramp while VDD12 is still at 0 V. Devices
-longer than 10 um are avoided because the quasi-static model fails on them
-during supply ramps.
+``sense`` follow a fast VDD33 ramp while VDD12 is still at 0 V. That
+capacitor also pulls ``sense`` below ground when both supplies fall, so
+``sense`` can start a later ramp 0.5 V low. A second 54 fF cap_cmim, from
+``sense_b`` to VSS, therefore holds ``sense_b`` low through the ramp, and
+``safe_b`` with it. Devices longer than 10 um are avoided because the
+quasi-static model fails on them during supply ramps, and each inner node
+of the load stack carries a 2/1 um hv PMOS as a capacitor to VDD33 (about
+9 fF), because without a capacitance of its own such a node still jumps by
+volts at -20 C (``doc/failures/vdd12ok_ramp_after_power_cycle.rst``).
 
 .. list-table:: vdd12ok, block deck: VDD33 ramped in 1 us, then VDD12 ramped over 100 us and back; 100 fF on ``safe_b``
    :header-rows: 1
@@ -101,7 +107,10 @@ during supply ramps.
 
 With VDD12 ramped first and VDD33 after it, ``safe_b`` followed VDD33 to its
 full level. The load current at ff_hot stays under the 20 nA set for it in
-the power-down budget. ss_hot was not run on this deck.
+the power-down budget. ss_hot was not run on this deck. The table was taken
+before ``c_hold`` and the stack capacitors were added, which carry no DC
+current. ``benches/vdd12ok.sp`` on the present circuit reads 18.6 nA at
+ff_hot, and its figures at the crossings are in ``doc/crossings.rst``.
 
 Bias (bias)
 -----------

@@ -22,8 +22,13 @@ ss_hot_bcs   ss      bcs     85 C    3.0 V     1.08 V
 ff_hot_wcs   ff      wcs     85 C    3.6 V     1.32 V
 ============ ======= ======= ======= ========= ==========
 
-No block stopped working and no row of the specification was missed at
-any crossing, so no case was added to the sign-off.
+Before the mend of vdd12ok in "vdd12ok after a power cycle"
+(``doc/failures/vdd12ok_ramp_after_power_cycle.rst``), the system bench
+stopped at fs_cold with "timestep too small" at VDD33 3.6 V and reported the
+bias header on during a supply ramp at 3.0 V. Since then no block stops
+working and no row of the specification is missed at any crossing. The
+system bench at the four skewed corners stays in ``make crossings`` as the
+case that covers it.
 
 Level shifter and VDD12 sensor
 ------------------------------
@@ -40,51 +45,58 @@ supplies up.
 ============ ========== ============= ============= ============ ===========
 corner       lsdrv (ns) safe_b rises  safe_b falls  VDD33 peak   VDD33 (nA)
 ============ ========== ============= ============= ============ ===========
-sf_cold      1.43       0.82 V        0.56 V        84 mV        22.7
-sf_hot       1.77       0.75 V        0.45 V        70 mV        23.3
-fs_cold      1.19       0.77 V        0.49 V        71 mV        16.4
-fs_hot       1.54       0.70 V        0.39 V        61 mV        18.3
-ff_cold      0.87       0.76 V        0.51 V        74 mV        15.7
-ff_hot_low   1.51       0.65 V        0.32 V        57 mV        8.8
+sf_cold      1.43       0.83 V        0.56 V        66 mV        22.7
+sf_hot       1.77       0.76 V        0.46 V        54 mV        23.3
+fs_cold      1.19       0.77 V        0.50 V        64 mV        16.4
+fs_hot       1.54       0.70 V        0.39 V        50 mV        18.3
+ff_cold      0.87       0.77 V        0.51 V        57 mV        15.7
+ff_hot_low   1.51       0.65 V        0.32 V        44 mV        8.8
 ============ ========== ============= ============= ============ ===========
 
 ``safe_b`` is released below the lowest VDD12 of 1.08 V at every crossing.
 At sf with VDD33 at 3.6 V the sensor and its loads draw up to 23.3 nA,
 above the 20 nA set for the sensor at ff_hot, where the same bench reads
-18.6 nA. The power-down row is judged at ff_hot only.
+18.6 nA (``signoff sim crossings/crossings.toml vdd12ok --corner ff_hot``).
+The power-down row is judged at ff_hot only.
 
 Detector, start-up and wake-up
 ------------------------------
 
 ``startup`` ran at the six corners above and at ss_hot_bcs and ff_hot_wcs,
 each at VDD33 3.0 and 3.6 V. The detector threshold ran five mismatch
-samples at each passives crossing, and the system bench ran both passives
-crossings at VDD33 3.0 and 3.6 V.
+samples at each passives crossing. The system bench ran at the passives
+crossings and at the four skewed corners, each at VDD33 3.0 and 3.6 V, and
+every one of those runs gave no error and a wake-up of 2.504 us.
 
 ============ ================ ===================== ============ ========
 corner       start-up (us)    threshold, 5 samples  wake (us)    errors
 ============ ================ ===================== ============ ========
-sf_cold      0.22 to 0.33
-sf_hot       0.27 to 0.36
-fs_cold      0.25 to 0.37
-fs_hot       0.30 to 0.42
+sf_cold      0.22 to 0.33                           2.50         0
+sf_hot       0.27 to 0.36                           2.50         0
+fs_cold      0.25 to 0.37                           2.50         0
+fs_hot       0.30 to 0.42                           2.50         0
 ff_cold      0.21 to 0.30
 ff_hot_low   0.26 to 0.35
-ss_hot_bcs   0.32 to 0.44     86.0 to 88.5%         2.50         0
-ff_hot_wcs   0.27 to 0.36     86.6 to 88.8%         2.50         0
+ss_hot_bcs   0.32 to 0.44     86.6 to 88.1%         2.50         0
+ff_hot_wcs   0.27 to 0.36     87.1 to 88.3%         2.50         0
 ============ ================ ===================== ============ ========
 
 RF
 --
 
-============ ======= ======= =======
-corner       IL dB   iso dB  S11 dB
-============ ======= ======= =======
-ff_cold      0.91    45.5    -21.4
-ff_hot_low   1.42    43.8    -21.7
-ss_hot_bcs   1.61    43.9    -20.5
-ff_hot_wcs   1.24    44.5    -21.5
-============ ======= ======= =======
+The sp benches print the match of the throw in use (S22, TX in TX mode and
+RX in RX mode) beside the judged figures. Each figure is the worst in band.
+
+============ ======= ======= ======= =======
+corner       IL dB   iso dB  S11 dB  S22 dB
+============ ======= ======= ======= =======
+ff_cold      0.91    45.5    -17.8   -14.4
+ff_hot_low   1.40    43.7    -18.1   -13.2
+ss_hot_bcs   1.60    43.9    -17.1   -12.2
+ff_hot_wcs   1.21    44.5    -18.8   -14.1
+============ ======= ======= ======= =======
 
 TX and RX modes agree within 0.01 dB. ss_hot_bcs is the worst RF case
-seen, 0.04 dB above ss_hot, and keeps 0.19 dB to the 1.8 dB limit.
+seen, 0.04 dB above ss_hot (1.56 dB in
+``signoff sim signoff/wanswitch.toml sp_tx --corner ss_hot``), and keeps
+0.20 dB to the 1.8 dB limit.
