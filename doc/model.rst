@@ -109,7 +109,8 @@ needed to reach the transistors' loss.
 
 ``make model`` runs the bench at every corner and writes the band sweeps
 (``model_tx_CORNER.s3p``, ``model_rx_CORNER.s3p``) and ``table.txt`` to
-build/model. ``make sp MODE=tx CORNER=tt VIEW=model`` prints the model's
+build/model, and ``make model CORNER=tt`` runs tt alone into
+build/model_tt. ``make sp MODE=tx CORNER=tt VIEW=model`` prints the model's
 spot table at 2.402, 2.441 and 2.480 GHz from a model bench run at that
 corner, tagged ``model``. At tt it gives 1.16 dB of loss across the band,
 isolation from 45.25 to 44.99 dB and S11 from -24.8 to -20.8 dB, against

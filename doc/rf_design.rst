@@ -171,7 +171,7 @@ The inductance was scaled by 0.9 and 1.1, and the series resistance doubled
 (Q about halved), through the ``lscale`` and ``rscale`` parameters of the
 model, on the extracted core at ss_hot::
 
-   make sp CORNER=ss_hot MODE=tx VIEW=ext
+   signoff sim signoff/wanswitch.toml sp_tx --corner ss_hot
    .venv/bin/python -m wanswitch.sensitivity tx ss_hot
 
 =========== ======= ======= =======
@@ -255,6 +255,13 @@ gear runs in the table of windows above.
 The p1db bench and its validation are described in "Settled P1dB".
 
 ``make sp CORNER=ss_hot MODE=tx VIEW=ext`` runs sp_tx through signoff and
-prints insertion loss, isolation and S11 at 2.402, 2.441 and 2.480 GHz,
-tagged with the view that was simulated (``VIEW=sch`` for the schematic).
-``VIEW=model`` fails until the behavioural model has an sp view.
+prints insertion loss, isolation, S11 and the S22 of the throw in use at
+2.402, 2.441 and 2.480 GHz, tagged with the view that was simulated
+(``VIEW=sch`` for the schematic, ``VIEW=model`` for the behavioural model).
+The run is kept in build/runs/sp_tx_ss_hot_ext.
+
+The sp benches print ``s22_db``, the worst match in band of the throw in
+use (TX in sp_tx, RX in sp_rx), beside the judged figures. No row of the
+specification limits it. In ``signoff sim signoff/wanswitch.toml sp_tx
+sp_rx`` it reads -13.5 dB at tt, -12.4 dB at ss_hot, -13.2 dB at ss_cold
+and -13.8 dB at ff_hot, the same within 0.01 dB in both modes.
