@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand. A second reading of the plan added cases S1 to S3. The first whole circuit was then read again with its benches rerun at single corners, which gave cases L1 to L8. Every finding below changed the plan or the circuit, and no limit of the specification was eased. The last column gives the status of the current circuit.
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand. A second reading of the plan added cases S1 to S3. The first whole circuit was then read again with its benches rerun at single corners, which gave cases L1 to L8. The second landing, with the core drawn, was read the same way and its README commands were tried from a fresh clone, which gave cases N1 to N9. Every finding below changed the plan or the circuit, and no limit of the specification was eased. The last column gives the status of the current circuit.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,21 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - Removed. The start-up figure is taken from the voltage across det's reference resistors.
      - startup bench
      - met: 0.26 to 0.46 us, the same as with the ammeter
+   * - N5
+     - The system bench stopped with timestep too small at vdd12ok's ``sense`` node during a supply ramp at fs_cold (VDD33 3.6 V), and at 3.0 V it saw the bias header on during that ramp, while the crossings had run only the blocks' own short benches. Both supplies falling together pulled ``sense`` 0.8 V below ground through its tracking capacitor, so on the next VDD33-first ramp ``sense_b`` rose and ``safe_b`` pulsed to about 1.3 V at every corner tried. The inner nodes of the long-channel load stack had no capacitance of their own, and the quasi-static model moved them by volts.
+     - serious
+     - 54 fF cap_cmim from ``sense_b`` to VSS, and a 2/1 um hv PMOS capacitor on each inner node of the load stack. ``make crossings`` runs the system bench at sf and fs, -20 and 85 C.
+     - ``make crossings`` (system bench at sf_cold, sf_hot, fs_cold, fs_hot, VDD33 3.0 and 3.6 V), system bench at tt, ``benches/vdd12ok.sp`` at ff_hot; "vdd12ok after a power cycle"
+     - met: no error and 2.50 us wake-up at every skewed corner, the same tt figures as before the fix, 18.6 nA at ff_hot
+   * - N6
+     - A corner typo destroyed results: ``make sp CORNER=nokit`` (and ripple, wake, p1db) emptied the last good run's folder before the corner was refused, ``make wake CORNER=nokit`` said only "at.vdd takes numbers", a bad MODE or VIEW printed the Python usage line, ``make model`` ignored CORNER, and ``make sp`` without a venv failed on a missing .venv/bin/python.
+     - serious
+     - The Makefile checks CORNER against the corners of the locked limits and MODE and VIEW against each target's choices while it is read, and names the variable and its allowed values. Every run goes to a new folder that replaces the last good results under build/runs only when the run succeeds. ``make model`` honours CORNER. The venv is a prerequisite of every target that uses it.
+     - pytest: tests/test_make.py (each bad input refused before any tool starts, with planted last good results kept; a failed run keeps them; model with and without CORNER; venv built first) and tests/test_rundir.py
+     - met: the cases pass
+   * - N9
+     - The sp benches printed no port match of the throws, although S22 at TX was -13.4 dB at ss_hot. The core's extraction held 21 floating nets of about 2 fF each, not identified.
+     - moderate
+     - sp_tx and sp_rx print ``s22_db``, the worst in-band match of the throw in use, beside the judged figures, and the datasheet shows it per corner. The 21 nets are the poly bodies of the core's 21 rhigh resistors, which Magic extracts as nodes of their own, and the kit's rhigh model already carries their capacitance, so they stay and are described in "Drawn switch core".
+     - pytest on the S22 measurement (known answer, the throw in use against the other port and the antenna, a garbled raw file) and the datasheet table; sp_tx and sp_rx at every corner; ``signoff run signoff/sw_core.toml``
+     - S22 -12.4 dB worst (ss_hot) on the extracted core, no limit; sw_core still SIGNOFF PASS
