@@ -47,10 +47,10 @@ test: $(VENV_READY)
 	signoff run signoff/sw_core.toml
 	signoff run signoff/wanswitch.toml
 
-# benches by hand, one corner at a time. CORNER, MODE and VIEW are checked against the corners of
-# the locked limits and the choices of each target while make reads this file, before anything
-# is built or run, and every run goes to a folder of its own through wanswitch.rundir, which
-# replaces the last good results only when the new run succeeds.
+# benches by hand, one corner at a time
+# signoff sim --out empties its folder before it reads the corner, so CORNER, MODE and VIEW are
+# checked while make reads this file, and each run goes to a new folder (wanswitch.rundir) that
+# replaces the last good results only when the run succeeds
 LIMITS := signoff/wanswitch.limits.toml
 CORNERS := $(shell awk '/^\[/ { inside = ($$0 == "[[corner]]") } inside && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(LIMITS))
 RUNS := build/runs
