@@ -142,6 +142,6 @@ The plan was reviewed before design work by readers who had no part in it, worki
    * - N9
      - The sp benches printed no port match of the throws, although S22 at TX was -13.4 dB at ss_hot. The core's extraction held 21 floating nets of about 2 fF each, not identified.
      - moderate
-     - sp_tx and sp_rx print ``s22_db``, the worst in-band match of the throw in use, beside the judged figures, and the datasheet shows it per corner. The 21 nets are the poly bodies of the core's 21 rhigh resistors, which Magic extracts as nodes of their own, and the kit's rhigh model already carries their capacitance, so they stay and are described in "Drawn switch core".
+     - sp_tx and sp_rx print ``s22_db``, the worst in-band match of the throw in use, beside the judged figures, and ``make datasheet`` shows it per corner. The 21 nets are the poly bodies of the core's 21 rhigh resistors, which Magic extracts as nodes of their own, and the kit's rhigh model already carries their capacitance, so they stay and are described in "Drawn switch core".
      - pytest on the S22 measurement (known answer, the throw in use against the other port and the antenna, a garbled raw file) and the datasheet table; sp_tx and sp_rx at every corner; ``signoff run signoff/sw_core.toml``
      - S22 -12.4 dB worst (ss_hot) on the extracted core, no limit; sw_core still SIGNOFF PASS
