@@ -170,3 +170,52 @@ twotone: netlist
 .PHONY: datasheet
 datasheet:
 	.venv/bin/python -m wanswitch.datasheet build/signoff/wanswitch
+
+# EM model of ant_l, outside CI: EMerge in its own venv, the measured reference coil and ant_l
+# each on two meshes, then the fitted subcircuit models/ant_l_em.spice (doc/ant_l_em.rst)
+EM := build/em
+EM_PYTHON := $(EM)/venv/bin/python
+EM_SOLVE := $(EM_PYTHON) em/solve.py
+EM_GEOMETRY := $(KLAYOUT) -r em/polygons.py
+ANT_L_BAND := 1.2,2.3,2.4,2.441,2.5,2.6,3.5,5.0,6.5,8.0
+EM_RUNS := $(addprefix $(EM)/,reference_coil.6um.json reference_coil.5um.json reference_coil.first_merged.json \
+  reference_coil.first_split.json ant_l.7um.json ant_l.6um.json)
+
+.PHONY: em
+em: $(EM_RUNS) em/fit.py
+	.venv/bin/python em/fit.py --runs $(EM) --model models/ant_l_em.spice --plot doc/ant_l_em.png
+
+$(EM_PYTHON): em/requirements.txt
+	rm -rf $(EM)/venv
+	python3 -m venv $(EM)/venv
+	$(EM)/venv/bin/pip install -q -r em/requirements.txt
+
+$(EM)/reference_coil.gds: em/reference_coil.py
+	@mkdir -p $(EM)
+	$(KLAYOUT) -rd gds=$@ -r em/reference_coil.py
+
+$(EM)/reference_coil.geometry.json: $(EM)/reference_coil.gds em/polygons.py
+	$(EM_GEOMETRY) -rd gds=$< -rd cell=reference_coil -rd ports=p,m -rd out=$@
+
+# build/gds/ant_l.gds comes from the layout script of the coil, with its port labels ant and vss
+$(EM)/ant_l.geometry.json: build/gds/ant_l.gds em/polygons.py
+	@mkdir -p $(EM)
+	$(EM_GEOMETRY) -rd gds=$< -rd cell=ant_l -rd ports=ant,vss -rd out=$@
+
+$(EM)/reference_coil.6um.json: $(EM)/reference_coil.geometry.json em/solve.py $(EM_PYTHON)
+	$(EM_SOLVE) $< $@ --size 6 --frequencies 2.3,2.4,5.0
+
+$(EM)/reference_coil.5um.json: $(EM)/reference_coil.geometry.json em/solve.py $(EM_PYTHON)
+	$(EM_SOLVE) $< $@ --size 5 --frequencies 2.4
+
+$(EM)/reference_coil.first_merged.json: $(EM)/reference_coil.geometry.json em/solve.py $(EM_PYTHON)
+	$(EM_SOLVE) $< $@ --size 6 --order 1 --frequencies 2.4
+
+$(EM)/reference_coil.first_split.json: $(EM)/reference_coil.geometry.json em/solve.py $(EM_PYTHON)
+	$(EM_SOLVE) $< $@ --size 6 --order 1 --split-epi --frequencies 2.4
+
+$(EM)/ant_l.7um.json: $(EM)/ant_l.geometry.json em/solve.py $(EM_PYTHON)
+	$(EM_SOLVE) $< $@ --size 7 --frequencies 2.441
+
+$(EM)/ant_l.6um.json: $(EM)/ant_l.geometry.json em/solve.py $(EM_PYTHON)
+	$(EM_SOLVE) $< $@ --size 6 --frequencies $(ANT_L_BAND)
