@@ -183,7 +183,7 @@ EM_RUNS := $(addprefix $(EM)/,reference_coil.6um.json reference_coil.5um.json re
 
 .PHONY: em
 em: $(EM_RUNS) em/fit.py
-	.venv/bin/python em/fit.py --runs $(EM) --model models/ant_l_em.spice --plot doc/ant_l_em.png
+	.venv/bin/python em/fit.py --runs $(EM) --model models/ant_l_em.spice --plot doc/ant_l_em.png --layout layout/ant_l.py
 
 $(EM_PYTHON): em/requirements.txt
 	rm -rf $(EM)/venv
