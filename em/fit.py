@@ -27,8 +27,8 @@ MU0 = 4e-7 * math.pi
 TC_METAL = 3.9e-3
 TC_SILICON = 2.2 / 300.0
 
-# The residual resistance factor is found at 2.4 GHz and stands for current crowding, which fades
-# towards dc, so the ladder is held to the solved resistance from 2 GHz up and to the dc resistance.
+# Below 2 GHz the residual resistance factor, found at 2.4 GHz, overstates the loss, so the ladder
+# takes the corrected resistance from 2 GHz up and the dc resistance below.
 LOW_FREQUENCY = 2.0e9
 BAND = (2.3e9, 2.6e9)
 
@@ -62,7 +62,7 @@ def pi_network(admittance):
 
 
 def one_port(series, hot, frequency):
-    """Impedance at the hot end with the cold end and the substrate grounded, and its L, R and Q."""
+    """L, R and Q at the hot end, with the cold end and the substrate grounded."""
     impedance = 1.0 / (1.0 / series + hot)
     omega = 2 * math.pi * frequency
     return impedance.imag / omega, impedance.real, impedance.imag / impedance.real

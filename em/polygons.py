@@ -93,16 +93,14 @@ for name in PORTS:
     ports.append({"name": name, "outward": outward,
                   "edge": [[edge.x1 * um, edge.y1 * um], [edge.x2 * um, edge.y2 * um]]})
 
-# drawn measures as the kit's LVS deck takes them: outer span, trace width, space, turns
+# inner span as the kit's LVS deck takes it, from the outer extent, the least space and the turns
 outer = max(box.width(), box.height()) * um
 spacing = [pair.distance() for pair in region("TopMetal2").space_check(int(5 / um)).each()]
-widths = [pair.distance() for pair in region("TopMetal2").width_check(int(40 / um)).each()]
 turns = int(pcells[0]["nr_r"])
 trace = float(pcells[0]["w"].rstrip("u"))
 space = min(spacing) * um if spacing else math.nan
 drawn = {"outer_span": outer, "width": trace, "space": space, "turns": turns,
-         "diameter": outer - 2 * (turns - 1) * space - 2 * turns * trace,
-         "min_width": min(widths) * um if widths else math.nan}
+         "diameter": outer - 2 * (turns - 1) * space - 2 * turns * trace}
 
 result = {
     "gds": GDS, "cell": CELL, "pcell": pcells[0], "drawn": drawn,

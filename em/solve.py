@@ -21,8 +21,8 @@ import psutil
 
 UM = 1e-6
 
-# stack, heights from the top of the silicon (sg13g2_typ.itf and the sg13g2_for_EM cross-section
-# for metals and oxides, the silicon of the kit's openEMS inductor example)
+# stack, heights from the top of the silicon (the kit's typical interconnect file and its EM
+# cross-section for metals and oxides, the silicon of the kit's openEMS inductor example)
 SUBSTRATE = {"thickness": 280.0, "sigma": 2.0, "er": 11.9}
 EPI = {"thickness": 3.75, "sigma": 5.0, "er": 11.9}
 METALS = {
@@ -42,6 +42,7 @@ GROUND_OVERHANG = 20.0
 
 EPI_SIZE = 10.0
 GROWTH = 3.0
+MEMORY_LIMIT_GB = 13.5
 
 
 class EdgeLookup:
@@ -89,9 +90,6 @@ mesh3d.np = NumpyForMesh()
 
 def sigma(metal):
     return 1.0 / (metal["sheet"] * metal["thickness"] * UM)
-
-
-MEMORY_LIMIT_GB = 13.5
 
 
 def watch_memory():

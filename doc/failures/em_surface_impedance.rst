@@ -3,8 +3,9 @@ Surface-impedance resistance of the top metals
 
 EMerge treats each conductor as a surface-impedance boundary that takes
 every face as the surface of a half-space. On the measured reference coil
-this read R 29% under the measurement and Q 55% over it (1.388 ohm with
-the vias, against 1.955 ohm at 2.4 GHz), while L agreed within 0.3%.
+this read R 29% under the measurement and Q 41% over it (1.388 ohm with
+the vias and Q 18.2, against 1.955 ohm and Q 12.9 at 2.4 GHz), while L
+agreed within 0.3%.
 TopMetal2 is 3 um thick, 1.6 skin depths at 2.4 GHz, and the current
 fills it from both faces, so a half-space per face puts less resistance
 on it than even its dc value.
