@@ -31,6 +31,7 @@ TC_SILICON = 2.2 / 300.0
 # takes the corrected resistance from 2 GHz up and the dc resistance below.
 LOW_FREQUENCY = 2.0e9
 BAND = (2.3e9, 2.6e9)
+CORNERS = (0.05e9, 30e9)
 
 PCELL_PATTERN = "pcell"
 
@@ -210,19 +211,29 @@ def shunt(parameters, frequency):
 
 
 def fit_series(frequency, series, resistance_dc):
+    """Ladder elements L0, L1, R1, L2, R2 and the winding capacitance.
+
+    Each section's corner frequency R/(2 pi L) is held within CORNERS: with the corner free, a
+    section whose corner lies far above the data fits as well as any other of the same
+    L^2/R, and the elements wander between runs."""
     weight = np.where((frequency >= BAND[0]) & (frequency <= BAND[1]), 3.0, 1.0)
     resistive = frequency >= LOW_FREQUENCY
 
+    def elements(values):
+        inductance, l1, corner1, l2, corner2, capacitance = values
+        return [inductance, l1, 2 * math.pi * corner1 * l1, l2, 2 * math.pi * corner2 * l2, capacitance]
+
     def residual(logs):
-        model = ladder(np.exp(logs), frequency, resistance_dc)
+        model = ladder(elements(np.exp(logs)), frequency, resistance_dc)
         return np.concatenate([weight * (model.imag / series.imag - 1),
                                (weight * (model.real / series.real - 1))[resistive]])
 
     inductance = series.imag[0] / (2 * math.pi * frequency[0])
-    start = np.log([0.9 * inductance, 0.05 * inductance, resistance_dc, 0.05 * inductance,
-                    3 * resistance_dc, 20e-15])
-    result = least_squares(residual, start, method="lm", max_nfev=20000)
-    return np.exp(result.x)
+    start = np.log([0.8 * inductance, 0.05 * inductance, 0.5e9, 0.1 * inductance, 10e9, 20e-15])
+    lower = np.log([1e-12, 1e-13, CORNERS[0], 1e-13, CORNERS[0], 1e-16])
+    upper = np.log([1e-7, 1e-7, CORNERS[1], 1e-7, CORNERS[1], 1e-12])
+    result = least_squares(residual, start, bounds=(lower, upper), method="trf", x_scale="jac", max_nfev=20000)
+    return np.array(elements(np.exp(result.x)))
 
 
 def fit_shunt(frequency, admittance):

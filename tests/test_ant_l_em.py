@@ -35,6 +35,7 @@ def ngspice_ac(tmp_path, body, sweep, vectors, temperature=27):
 .control
 set num_threads=1
 set wr_singlescale
+set numdgt=15
 {sweep}
 wrdata {output} {' '.join(vectors)}
 .endc
