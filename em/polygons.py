@@ -4,7 +4,7 @@ import math
 import pya
 
 LAYERS = {"TopMetal2": (134, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0)}
-TEXT_LAYERS = [(126, 25), (126, 0), (134, 25), (134, 0), (27, 25)]
+TEXT_LAYERS = [(126, 25), (126, 2), (126, 0), (134, 25), (134, 2), (134, 0), (27, 25)]
 PCELL_KEYS = ("w", "s", "d", "nr_r")
 
 GDS = globals()["gds"]
