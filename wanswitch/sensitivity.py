@@ -20,7 +20,7 @@ def rerun(source, target, lscale, rscale):
     target.mkdir(parents=True, exist_ok=True)
     shutil.copy(source / "run.sp", target / "run.sp")
     cells = (source / "cells.spice").read_text()
-    cells, count = re.subn(r"(?m)^(xl_ant .* inductor .*)$", rf"\1 lscale={lscale} rscale={rscale}", cells, flags=re.I)
+    cells, count = re.subn(r"(?m)^(xl_ant .* inductor2 .*)$", rf"\1 lscale={lscale} rscale={rscale}", cells, flags=re.I)
     if count != 1:
         raise RuntimeError(f"expected one ant_l inductor instance in {source / 'cells.spice'}, found {count}")
     (target / "cells.spice").write_text(cells)
