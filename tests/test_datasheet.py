@@ -72,3 +72,48 @@ def test_port_match_catches_a_swapped_throw(tmp_path):
     rawcases.write_sp(wrong, frequency, rawcases.switch_s(frequency, "tx", 1.2, 40.0, -18.0, -20.0))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.port_match(tmp_path)
+
+
+def p1db_runs(folder, beyond):
+    for corner in datasheet.CORNERS:
+        run = folder / "spec" / "p1db" / corner
+        run.mkdir(parents=True)
+        top = 15 if corner == "ss_hot" and beyond else 16
+        steps = [{"level": level, "pout": level - 1.5} for level in range(0, top + 1)]
+        run.joinpath("settled.json").write_text(
+            datasheet.json.dumps({"settled": steps, "beyond": 16 if corner == "ss_hot" and beyond else None}))
+
+
+def test_compression_tells_a_ceiling_from_a_bound(tmp_path):
+    p1db_runs(tmp_path, beyond=True)
+    values = [value("p1db_tx", corner, 15.0 if corner == "ss_hot" else 16.0) for corner in datasheet.CORNERS]
+    rows = {row[0]: row for row in datasheet.compression(tmp_path, values)}
+    assert rows["ss_hot"][1] == "+15" and "between +15 and +16" in rows["ss_hot"][2]
+    assert rows["tt"][1] == "+16" and "ceiling" in rows["tt"][2]
+
+
+def test_compression_needs_every_corner(tmp_path):
+    p1db_runs(tmp_path, beyond=False)
+    values = [value("p1db_tx", corner, 16.0) for corner in datasheet.CORNERS if corner != "ff_hot"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.compression(tmp_path, values)
+
+
+def esd_runs(folder, text):
+    for corner in datasheet.CORNERS:
+        run = folder / "spec" / "esd" / corner
+        run.mkdir(parents=True)
+        run.joinpath("command.log").write_text(text)
+
+
+def test_esd_reads_each_corner(tmp_path):
+    esd_runs(tmp_path, "+2 kV, supplies unpowered: pin 8.20 V\nmim_v = 5.08\ngate_v = 5.791\npin_v = 8.2026\n")
+    rows = datasheet.esd(tmp_path)
+    assert rows[0] == ("tt", "8.20", "5.08", "5.79")
+    assert len(rows) == 4
+
+
+def test_esd_with_a_failed_figure_fails(tmp_path):
+    esd_runs(tmp_path, "mim_v = failed\ngate_v = failed\npin_v = failed\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.esd(tmp_path)

@@ -31,6 +31,7 @@ PLOTS = {
     "wake": Path("doc/datasheet_wake.png"),
 }
 LAYOUT = Path("doc/sw_core_layout.png")
+COIL_LAYOUT = Path("doc/ant_l_layout.png")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_hot": "tab:green"}
 MODES = ("tx", "rx")
@@ -62,13 +63,13 @@ STATES = (
 )
 
 NOT_COVERED = (
-    "ESD protection of the ANT, TX and RX pins. The macro holds none, and the pads' protection "
-    "and its capacitance are the integrator's.",
-    "The inductor ant_l is a lumped model (series R-L with oxide and substrate branches) scaled "
-    "from the kit's inductor geometry. It is not drawn, and no electromagnetic simulation "
-    "confirms its Q. With its Q halved the loss at ss_hot rises to 1.98 dB.",
-    "Only the switch core is drawn and extracted (capacitance only). The drivers, the bias, the "
-    "detector and the sequencer are simulated from their schematics.",
+    "ESD protection of the TX and RX pins, which face DC blocks; their pads' protection and its "
+    "capacitance are the integrator's. Charged-device strikes are not simulated on any pin.",
+    "ant_l is simulated through a subcircuit fitted to an EM solve of its drawn polygons, whose "
+    "conductor treatment was checked against one measured IHP coil. The coil itself has not been "
+    "measured.",
+    "Only the switch core and ant_l are drawn. The drivers, the bias, the detector and the "
+    "sequencer are simulated from their schematics.",
     "Noise, harmonics, latch-up, electromigration and ageing are not characterised.",
     "The power-down current at ff_hot misses its 100 nA aim (a stretch row) because of the "
     "sequencer's cell leakage.",
@@ -227,6 +228,45 @@ def plot_compression(run, output):
     plt.close(figure)
 
 
+def compression(run, values):
+    """The printed P1dB at each corner, and what it stands for, from the p1db runs."""
+    printed = {row["where"]: float(row["value"]) for row in values if row["row"] == "p1db_tx"}
+    rows = []
+    for corner in CORNERS:
+        path = run / "spec" / "p1db" / corner / "settled.json"
+        if not path.is_file() or corner not in printed:
+            raise DatasheetError(f"the p1db run at {corner} left no settled.json or no figure")
+        record = json.loads(path.read_text())
+        value, beyond = printed[corner], record.get("beyond")
+        if beyond is not None:
+            meaning = (f"the bias runs away at {beyond:+d} dBm with more than 1 dB of compression, so the "
+                       f"settled 1 dB point lies between {value:+g} and {beyond:+d} dBm and the lower end is given")
+        elif value >= max(step["level"] for step in record["settled"]):
+            meaning = "no 1 dB compression up to the end of the sweep, so the value is the sweep's ceiling"
+        else:
+            meaning = "settled 1 dB compression point"
+        rows.append((corner, f"{value:+g}", meaning))
+    return rows
+
+
+ESD_FIGURES = ("pin_v", "mim_v", "gate_v")
+
+
+def esd(run):
+    """Worst voltages of the esd bench at each corner, from each run's printed figures."""
+    rows = []
+    for corner in CORNERS:
+        path = run / "spec" / "esd" / corner / "command.log"
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing")
+        found = dict(re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", path.read_text()))
+        missing = [name for name in ESD_FIGURES if name not in found]
+        if missing:
+            raise DatasheetError(f"{path} prints no {', '.join(missing)}")
+        rows.append((corner, *(f"{float(found[name]):.2f}" for name in ESD_FIGURES)))
+    return rows
+
+
 def plot_wake(run, output):
     from .post import system
 
@@ -301,6 +341,8 @@ def write(run):
     plot_wake(run, PLOTS["wake"])
     shares = currents(run)
     match = port_match(run)
+    compressed = compression(run, values)
+    strikes = esd(run)
 
     def share(corner, name):
         value = shares.get((corner, name))
@@ -365,10 +407,23 @@ def write(run):
         "-----------",
         "",
         "Loss from TX to ANT at 2.441 GHz against the available input power, each level in its "
-        "settled bias state. No corner compresses by 1 dB up to +16 dBm, the end of the sweep.",
+        "settled bias state, from 0 to +16 dBm.",
         "",
         f".. image:: {PLOTS['compression'].name}",
         "",
+        table(("corner", "P1dB (dBm)", "meaning"), compressed),
+        "ESD",
+        "---",
+        "",
+        "ANT is DC-grounded through the macro: ant_l runs from the pin to VSS on the pin side of "
+        "the DC block, and it is the pin's path for an ESD strike. The ANT pad must carry no diode "
+        "clamps, because a junction to the substrate at the pin clamps the negative half-cycle of "
+        "the RF signal near -0.6 V. The esd bench applies a 2 kV human-body strike (100 pF through "
+        "1.5 kohm) of each polarity to ANT with the supplies unpowered and with them up in TX mode. "
+        "The worst voltages over the four strikes are below, against the process ratings of 15 V "
+        "(MIM breakdown, at least) and 3.3 V (HV NMOS gate voltage, at most, a DC rating).",
+        "",
+        table(("corner", "ANT pin (V)", "across a MIM (V)", "gate to source or drain (V)"), strikes),
         "Wake-up",
         "-------",
         "",
@@ -402,9 +457,11 @@ def write(run):
         "Layout",
         "------",
         "",
-        "The switch core as drawn from the kit's PCells (DRC clean, LVS matched).",
+        "The switch core and ant_l as drawn from the kit's PCells (DRC clean, LVS matched).",
         "",
         f".. image:: {LAYOUT.name}",
+        "",
+        f".. image:: {COIL_LAYOUT.name}",
         "",
         "Not covered",
         "-----------",
