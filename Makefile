@@ -274,10 +274,14 @@ EM_RUNS := $(addprefix $(EM)/,reference_coil.6um.json reference_coil.5um.json re
 em: $(VENV_READY) $(EM_RUNS) em/fit.py
 	$(PYTHON) em/fit.py --runs $(EM) --model models/ant_l_em.spice --plot doc/ant_l_em.png --layout layout/ant_l.py
 
-$(EM_PYTHON): em/requirements.txt
+# a stamp beside the venv stands for the install, as for .venv, so a finished venv is kept
+EM_READY := $(EM)/venv.installed
+
+$(EM_READY): em/requirements.txt
 	rm -rf $(EM)/venv
 	python3 -m venv $(EM)/venv
 	$(EM)/venv/bin/pip install -q -r em/requirements.txt
+	touch $@
 
 $(EM)/reference_coil.gds: em/reference_coil.py
 	@mkdir -p $(EM)
@@ -291,20 +295,20 @@ $(EM)/ant_l.geometry.json: build/gds/ant_l.gds em/polygons.py
 	@mkdir -p $(EM)
 	$(EM_GEOMETRY) -rd gds=$< -rd cell=ant_l -rd ports=ant,vss -rd out=$@
 
-$(EM)/reference_coil.6um.json: $(EM)/reference_coil.geometry.json em/solve.py $(EM_PYTHON)
+$(EM)/reference_coil.6um.json: $(EM)/reference_coil.geometry.json em/solve.py $(EM_READY)
 	$(EM_SOLVE) $< $@ --size 6 --frequencies 2.3,2.4,5.0
 
-$(EM)/reference_coil.5um.json: $(EM)/reference_coil.geometry.json em/solve.py $(EM_PYTHON)
+$(EM)/reference_coil.5um.json: $(EM)/reference_coil.geometry.json em/solve.py $(EM_READY)
 	$(EM_SOLVE) $< $@ --size 5 --frequencies 2.4
 
-$(EM)/reference_coil.first_merged.json: $(EM)/reference_coil.geometry.json em/solve.py $(EM_PYTHON)
+$(EM)/reference_coil.first_merged.json: $(EM)/reference_coil.geometry.json em/solve.py $(EM_READY)
 	$(EM_SOLVE) $< $@ --size 6 --order 1 --frequencies 2.4
 
-$(EM)/reference_coil.first_split.json: $(EM)/reference_coil.geometry.json em/solve.py $(EM_PYTHON)
+$(EM)/reference_coil.first_split.json: $(EM)/reference_coil.geometry.json em/solve.py $(EM_READY)
 	$(EM_SOLVE) $< $@ --size 6 --order 1 --split-epi --frequencies 2.4
 
-$(EM)/ant_l.7um.json: $(EM)/ant_l.geometry.json em/solve.py $(EM_PYTHON)
+$(EM)/ant_l.7um.json: $(EM)/ant_l.geometry.json em/solve.py $(EM_READY)
 	$(EM_SOLVE) $< $@ --size 7 --frequencies 2.441
 
-$(EM)/ant_l.6um.json: $(EM)/ant_l.geometry.json em/solve.py $(EM_PYTHON)
+$(EM)/ant_l.6um.json: $(EM)/ant_l.geometry.json em/solve.py $(EM_READY)
 	$(EM_SOLVE) $< $@ --size 6 --frequencies $(ANT_L_BAND)

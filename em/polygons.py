@@ -49,15 +49,7 @@ cuts = region("TopVia2")
 if top_metal2.is_empty() or top_metal1.is_empty() or cuts.is_empty():
     raise SystemExit(f"{CELL} lacks TopMetal2, TopMetal1 or TopVia2")
 
-# each via array becomes one block, and keeps its count of cuts for the dc resistance
-grow = int(0.6 / um)
-blocks = cuts.sized(grow).merged().sized(-grow)
-via_blocks = []
-for block in blocks.each():
-    count = cuts.inside(pya.Region(block)).count()
-    via_blocks.append({"points": points(block), "cuts": count})
-
-# ports: the outer end of the TopMetal1 feed that carries each label
+# feeds: the TopMetal1 shape under each port label, and the side of the coil it leaves by
 box = top_metal2.bbox()
 centre = box.center()
 labels = {}
@@ -70,7 +62,7 @@ for layer in TEXT_LAYERS:
             text = shape.shape().text.transformed(shape.trans())
             labels.setdefault(text.string.lower(), (text.x, text.y))
 
-ports = []
+feeds = []
 for name in PORTS:
     if name.lower() not in labels:
         raise SystemExit(f"{CELL} has no label {name}")
@@ -79,19 +71,57 @@ for name in PORTS:
     feed = top_metal1.interacting(probe)
     if feed.count() != 1:
         raise SystemExit(f"label {name} is not on one TopMetal1 shape")
-    feed_box = feed.bbox()
     dx, dy = x - centre.x, y - centre.y
     if abs(dy) >= abs(dx):
         outward = (0, 1 if dy > 0 else -1)
-        end = feed_box.top if dy > 0 else feed_box.bottom
-        edges = [e for e in feed.edges().each() if e.y1 == end and e.y2 == end]
     else:
         outward = (1 if dx > 0 else -1, 0)
-        end = feed_box.right if dx > 0 else feed_box.left
-        edges = [e for e in feed.edges().each() if e.x1 == end and e.x2 == end]
+    feeds.append((name, outward, feed))
+if len({outward for _, outward, _ in feeds}) != 1:
+    raise SystemExit(f"the ports of {CELL} do not leave the coil on one side")
+ox, oy = feeds[0][1]
+sign = ox + oy
+
+
+def reach(feed):
+    """How far a feed extends in the outward direction."""
+    extent = feed.bbox()
+    return ox * (extent.right if ox > 0 else extent.left) + oy * (extent.top if oy > 0 else extent.bottom)
+
+
+# Every port edge is put on one plane, at the feed end nearest the coil, and metal beyond it is
+# cut away. The solver's ground strip runs along the outermost port edge, so a port ending short
+# of it floats and the solve reads a few fF. In ant_l the tie's TopMetal1 under the vss stub
+# reaches 2.5 um past the ant stub.
+plane = sign * min(reach(feed) for _, _, feed in feeds)
+whole = (top_metal2 + top_metal1).bbox()
+keep = pya.Region(pya.Box(plane if ox < 0 else whole.left, plane if oy < 0 else whole.bottom,
+                          plane if ox > 0 else whole.right, plane if oy > 0 else whole.top))
+beyond = (top_metal1 - keep).area() * um * um
+top_metal1 = (top_metal1 & keep).merged()
+top_metal2 = (top_metal2 & keep).merged()
+cuts = cuts & keep
+
+ports = []
+for name, outward, feed in feeds:
+    feed = top_metal1.interacting(feed)
+    if feed.count() != 1:
+        raise SystemExit(f"label {name}: the feed is not one TopMetal1 shape inside the port plane")
+    if ox:
+        edges = [e for e in feed.edges().each() if e.x1 == e.x2 == plane]
+    else:
+        edges = [e for e in feed.edges().each() if e.y1 == e.y2 == plane]
     edge = max(edges, key=lambda e: e.length())
     ports.append({"name": name, "outward": outward,
                   "edge": [[edge.x1 * um, edge.y1 * um], [edge.x2 * um, edge.y2 * um]]})
+
+# each via array becomes one block, and keeps its count of cuts for the dc resistance
+grow = int(0.6 / um)
+blocks = cuts.sized(grow).merged().sized(-grow)
+via_blocks = []
+for block in blocks.each():
+    count = cuts.inside(pya.Region(block)).count()
+    via_blocks.append({"points": points(block), "cuts": count})
 
 # inner span as the kit's LVS deck takes it, from the outer extent, the least space and the turns
 outer = max(box.width(), box.height()) * um
@@ -104,6 +134,7 @@ drawn = {"outer_span": outer, "width": trace, "space": space, "turns": turns,
 
 result = {
     "gds": GDS, "cell": CELL, "pcell": pcells[0], "drawn": drawn,
+    "port_plane": plane * um, "cut_beyond_ports_um2": round(beyond, 3),
     "layers": {"TopMetal2": [points(p) for p in top_metal2.each()],
                "TopMetal1": [points(p) for p in top_metal1.each()]},
     "vias": via_blocks, "ports": ports,
@@ -112,4 +143,5 @@ with open(OUT, "w") as handle:
     json.dump(result, handle, indent=1)
 print(f"{CELL}: {len(result['layers']['TopMetal2'])} TopMetal2 and {len(result['layers']['TopMetal1'])} "
       f"TopMetal1 polygons, {len(via_blocks)} via blocks ({cuts.count()} cuts), outer span {outer:.3f} um, "
-      f"space {space:.3f} um, diameter {drawn['diameter']:.3f} um")
+      f"space {space:.3f} um, diameter {drawn['diameter']:.3f} um, ports at {plane * um:g} um "
+      f"({beyond:.1f} um2 of TopMetal1 cut beyond them)")

@@ -175,6 +175,14 @@ def build(model, geometry, conductor_size, split_epi):
         ground = em.geo.XYPlate(GROUND_DEPTH * UM, (high - low) * UM, (start * UM, low * UM, 0), name="ground")
     ground.set_material(em.lib.PEC)
 
+    # a port plate that stops short of the strip floats, and the solve still runs
+    axis = 1 if oy != 0 else 0
+    for port in ports:
+        short = [point[axis] for point in port["edge"] if abs(point[axis] - edge) > 1e-6]
+        if short:
+            raise SystemExit(f"port {port['name']} ends at {short[0]:g} um, off the ground strip's edge at "
+                             f"{edge:g} um: the ports must end on one plane")
+
     height = METALS["TopMetal1"]["bottom"]
     plates = []
     for port in ports:
