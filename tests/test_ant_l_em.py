@@ -1,8 +1,11 @@
 import importlib.util
+import json
 import math
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -61,6 +64,35 @@ x1 p 0 0 {fit.SUBCKT} {instance}"""
     impedance = -1.0 / values[row, 0]
     omega = 2 * math.pi * frequencies[row]
     return impedance.imag / omega, impedance.real, impedance.imag / impedance.real
+
+
+# ports of the EM geometry
+
+
+def klayout(*arguments):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not installed")
+    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
+    run = subprocess.run(["klayout", "-zz", *arguments], capture_output=True, text=True, timeout=300, env=environment)
+    if run.returncode != 0:
+        pytest.fail(f"klayout failed:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
+
+
+def test_ports_share_one_plane(tmp_path):
+    gds, geometry = tmp_path / "ant_l.gds", tmp_path / "ant_l.geometry.json"
+    klayout("-rd", f"gds={gds}", "-r", str(LAYOUT))
+    klayout("-r", str(ROOT / "em" / "polygons.py"), "-rd", f"gds={gds}", "-rd", "cell=ant_l",
+            "-rd", "ports=ant,vss", "-rd", f"out={geometry}")
+    result = json.loads(geometry.read_text())
+    ends = {port["name"]: [y for _, y in port["edge"]] for port in result["ports"]}
+    assert set(ends) == {"ant", "vss"}
+    assert len({y for edge in ends.values() for y in edge}) == 1
+    plane = ends["ant"][0]
+    lowest = min(y for polygon in result["layers"]["TopMetal1"] for _, y in polygon)
+    assert lowest == pytest.approx(plane)
+    widths = [abs(port["edge"][1][0] - port["edge"][0][0]) for port in result["ports"]]
+    assert widths == pytest.approx([14.0, 14.0])
+    assert result["cut_beyond_ports_um2"] > 0
 
 
 # drawn coil against the model
@@ -211,3 +243,33 @@ def test_geometry_moves_inductance(tmp_path, instance, lower, upper):
     fitted = fit.read_fitted(MODEL)
     inductance, _, _ = driven_impedance(tmp_path, fitted["f"], instance)
     assert lower < inductance / fitted["l"] < upper
+
+
+# scales for other geometries
+
+sys.path.insert(0, str(ROOT / "em"))
+screen_spec = importlib.util.spec_from_file_location("ant_l_screen", ROOT / "em" / "screen.py")
+screen = importlib.util.module_from_spec(screen_spec)
+screen_spec.loader.exec_module(screen)
+
+
+def test_unit_ratios_give_unit_scales():
+    elements = screen.read_elements(MODEL)
+    assert screen.matched_scales(elements, 1.0, 1.0) == pytest.approx([1.0, 1.0], abs=1e-6)
+
+
+def test_matched_scales_read_back(tmp_path):
+    fitted = fit.read_fitted(MODEL)
+    lscale, rscale = screen.matched_scales(screen.read_elements(MODEL), 0.85, 0.73)
+    assert abs(lscale - 0.85) > 1e-3
+    inductance, resistance, _ = driven_impedance(tmp_path, fitted["f"], f"lscale={lscale:.6f} rscale={rscale:.6f}")
+    reference, reference_resistance, _ = driven_impedance(tmp_path, fitted["f"])
+    assert inductance / reference == pytest.approx(0.85, rel=1e-3)
+    assert resistance / reference_resistance == pytest.approx(0.73, rel=1e-3)
+
+
+def test_garbled_elements_fail(tmp_path):
+    model = tmp_path / "model.spice"
+    model.write_text(MODEL.read_text().replace("l1 n2 n3", "lx n2 n3"))
+    with pytest.raises(screen.FitError):
+        screen.read_elements(model)
