@@ -290,10 +290,11 @@ $(EM)/reference_coil.gds: em/reference_coil.py
 $(EM)/reference_coil.geometry.json: $(EM)/reference_coil.gds em/polygons.py
 	$(EM_GEOMETRY) -rd gds=$< -rd cell=reference_coil -rd ports=p,m -rd out=$@
 
-# build/gds/ant_l.gds comes from the layout script of the coil, with its port labels ant and vss
+# build/gds/ant_l.gds comes from the layout script of the coil, with its port labels ant and vss;
+# the ports sit on the PCell's pins, and the stubs beyond them are the extracted view's wiring
 $(EM)/ant_l.geometry.json: build/gds/ant_l.gds em/polygons.py
 	@mkdir -p $(EM)
-	$(EM_GEOMETRY) -rd gds=$< -rd cell=ant_l -rd ports=ant,vss -rd out=$@
+	$(EM_GEOMETRY) -rd gds=$< -rd cell=ant_l -rd ports=ant,vss -rd plane=pins -rd out=$@
 
 $(EM)/reference_coil.6um.json: $(EM)/reference_coil.geometry.json em/solve.py $(EM_READY)
 	$(EM_SOLVE) $< $@ --size 6 --frequencies 2.3,2.4,5.0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand. A second reading of the plan added cases S1 to S3. The first whole circuit was then read again with its benches rerun at single corners, which gave cases L1 to L8. The second landing, with the core drawn, was read the same way and its README commands were tried from a fresh clone, which gave cases N1 to N9. Every finding below changed the plan or the circuit, and no limit of the specification was eased. The last column gives the status of the current circuit.
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand. A second reading of the plan added cases S1 to S3. The first whole circuit was then read again with its benches rerun at single corners, which gave cases L1 to L8. The second landing, with the core drawn, was read the same way and its README commands were tried from a fresh clone, which gave cases N1 to N9, and a reading of the plan that followed gave M1 to M5 (M1 to M3 concern power-down and large signals, and stand with the work that they change). Every finding below changed the plan or the circuit, and no limit of the specification was eased. The last column gives the status of the current circuit.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,18 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - Removed. The start-up figure is taken from the voltage across det's reference resistors.
      - startup bench
      - met: 0.26 to 0.46 us, the same as with the ammeter
+   * - N1
+     - The main figure rested on an undrawn ant_l. Its metal carried 0.42 dB of the 1.57 dB at ss_hot, 1.5 times its modelled resistance used up the whole margin, the lumped model's geometry was not the PCell's (the PCell cannot draw d 190u at three turns of 14u and draws 202.4 um), and its Q came from a formula that reads IHP's measured two-turn octagon at Q 9.3 against 12.9.
+     - serious
+     - ant_l drawn from the kit's inductor2 PCell by ``layout/ant_l.py`` with a substrate tie at its cold end; an EM solve of the drawn polygons in EMerge, its conductor treatment checked against the measured coil (L within 0.3%, Q 12.9 at 2.4 GHz after the correction), fitted to a passive ladder that both the schematic and the extracted view use. The band was retuned on it within the fill-exclusion limit of the PCell.
+     - signoff/ant_l.toml (DRC, LVS, coil_q at every corner, fault_coil); sp_tx, sp_rx and p1db at every corner with the drawn coil; ``make em`` (doc/ant_l_em.rst); "Two-turn antenna coil against the fill-exclusion limit"
+     - met: Q 13.1 to 16.3 over the corners, 1.51 dB at ss_hot with the drawn coil
+   * - N2
+     - The antenna pin faced a bare MIM DC block with no ESD path.
+     - serious
+     - ant_l moved to the pin side of the ANT block with its cold end at VSS, so it is the resonator and the pin's ESD path at once; the cold-end capacitor and its feed are gone, and ant_n keeps its feed from vb.
+     - esd bench (2 kV human-body strike of each polarity, supplies unpowered and up) at every corner; sp_tx and sp_rx at every corner
+     - met: see doc/esd.rst
    * - N5
      - The system bench stopped with timestep too small at vdd12ok's ``sense`` node during a supply ramp at fs_cold (VDD33 3.6 V), and at 3.0 V it saw the bias header on during that ramp, while the crossings had run only the blocks' own short benches. Both supplies falling together pulled ``sense`` 0.8 V below ground through its tracking capacitor, so on the next VDD33-first ramp ``sense_b`` rose and ``safe_b`` pulsed to about 1.3 V at every corner tried. The inner nodes of the long-channel load stack had no capacitance of their own, and the quasi-static model moved them by volts.
      - serious
@@ -145,3 +157,15 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - sp_tx and sp_rx print ``s22_db``, the worst in-band match of the throw in use, beside the judged figures, and ``make datasheet`` shows it per corner. The 21 nets are the poly bodies of the core's 21 rhigh resistors, which Magic extracts as nodes of their own, and the kit's rhigh model already carries their capacitance, so they stay and are described in "Drawn switch core".
      - pytest on the S22 measurement (known answer, the throw in use against the other port and the antenna, a garbled raw file) and the datasheet table; sp_tx and sp_rx at every corner; ``signoff run signoff/sw_core.toml``
      - S22 -12.4 dB worst (ss_hot) on the extracted core, no limit; sw_core still SIGNOFF PASS
+   * - M4
+     - A diode string on the pin cannot pass the negative half-cycle: every ESD diode of the kit at the pin is a junction to the substrate and clamps near -0.6 V (about +5.6 dBm in 50 ohm).
+     - serious
+     - No diode at the pin. The coil to VSS is the ESD path, and the datasheet says that ANT is DC-grounded through the macro and that its pad must carry no diode clamps.
+     - esd bench; datasheet ESD section
+     - met: the macro holds no diode at ANT
+   * - M5
+     - An EM fit over the band at room temperature would drop the metal's temperature coefficient (about 23% more resistance at 85 C), say nothing of DC, the HBM pulse or the harmonics, may be non-passive outside its band, and as inline R, L and C would not match the schematic's inductor device.
+     - serious
+     - A series R-L ladder fitted from DC (the metal's own resistance) to 8 GHz, tc1 on every resistor, oxide and substrate branches, passive at every frequency, as the subcircuit inductor2 that the schematic's device and the extracted view both instantiate; its first lines hold the PCell parameters that it was solved for.
+     - coil bench (coil_q at every corner); tests/test_ant_l_em.py (drawn PCell parameters against the subcircuit's, passivity, L and Q as fitted, temperature)
+     - met

@@ -91,10 +91,19 @@ Method
    by under 0.015 dB, on the loss slope of the last two runs (2 dB/V after
    the first), and every preset node lands within 1.5 times that error
    (4 to 12 mV) of its settled mean. A level that needs more than six runs
-   fails the bench.
-6. The input P1dB is interpolated where the settled loss is 1 dB above
-   that of 0 dBm. Where no level reaches it, the bench prints the ceiling
-   of +16 dBm and says so.
+   fails the bench, unless its bias runs away (step 6).
+6. A level runs away when every one of its runs rectifies more than its
+   injection and the loss rises with the injection until it is 1 dB above
+   that of 0 dBm. The lifted bias takes gate drive from the on devices, the
+   loss and the swing on the inner nodes grow, and the junctions rectify
+   still more, so the settled state lies beyond the last run and
+   compresses by more than 1 dB. The sweep stops there.
+7. The input P1dB is interpolated where the settled loss is 1 dB above
+   that of 0 dBm. Where no settled level reaches it and a level ran away,
+   the 1 dB point lies between the last settled level and that level, and
+   the bench prints the last settled level as its lower end. Where no level
+   reaches it and none ran away, the bench prints the ceiling of +16 dBm.
+   The bench says which case it printed.
 
 Levels more than three below the onset keep their stepped loss. Iterated
 at ss_hot, those levels settled within 0.002 dB of it (see the

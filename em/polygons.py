@@ -11,6 +11,9 @@ GDS = globals()["gds"]
 CELL = globals()["cell"]
 PORTS = globals()["ports"].split(",")
 OUT = globals()["out"]
+# "pins" puts the ports on the PCell's own pins, so that what the cell draws beyond them is left
+# to the extracted view; by default they sit at the labelled feed ends
+AT_PINS = globals().get("plane", "feeds") == "pins"
 
 layout = pya.Layout()
 layout.read(GDS)
@@ -94,6 +97,11 @@ def reach(feed):
 # of it floats and the solve reads a few fF. In ant_l the tie's TopMetal1 under the vss stub
 # reaches 2.5 um past the ant stub.
 plane = sign * min(reach(feed) for _, _, feed in feeds)
+if AT_PINS:
+    pins = pya.Region(top.begin_shapes_rec(layout.layer(126, 2)))
+    if pins.count() != 2:
+        raise SystemExit(f"the inductor2 of {CELL} has {pins.count()} pins on TopMetal1, expected two")
+    plane = sign * min(reach(pya.Region(pin)) for pin in pins.each())
 whole = (top_metal2 + top_metal1).bbox()
 keep = pya.Region(pya.Box(plane if ox < 0 else whole.left, plane if oy < 0 else whole.bottom,
                           plane if ox > 0 else whole.right, plane if oy > 0 else whole.top))

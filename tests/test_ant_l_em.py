@@ -78,11 +78,12 @@ def klayout(*arguments):
         pytest.fail(f"klayout failed:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
 
 
-def test_ports_share_one_plane(tmp_path):
+@pytest.mark.parametrize("at", ["feeds", "pins"])
+def test_ports_share_one_plane(tmp_path, at):
     gds, geometry = tmp_path / "ant_l.gds", tmp_path / "ant_l.geometry.json"
     klayout("-rd", f"gds={gds}", "-r", str(LAYOUT))
     klayout("-r", str(ROOT / "em" / "polygons.py"), "-rd", f"gds={gds}", "-rd", "cell=ant_l",
-            "-rd", "ports=ant,vss", "-rd", f"out={geometry}")
+            "-rd", "ports=ant,vss", "-rd", f"plane={at}", "-rd", f"out={geometry}")
     result = json.loads(geometry.read_text())
     ends = {port["name"]: [y for _, y in port["edge"]] for port in result["ports"]}
     assert set(ends) == {"ant", "vss"}
@@ -92,7 +93,8 @@ def test_ports_share_one_plane(tmp_path):
     assert lowest == pytest.approx(plane)
     widths = [abs(port["edge"][1][0] - port["edge"][0][0]) for port in result["ports"]]
     assert widths == pytest.approx([14.0, 14.0])
-    assert result["cut_beyond_ports_um2"] > 0
+    assert result["cut_beyond_ports_um2"] > (300 if at == "pins" else 0)
+    assert at == "feeds" or plane == pytest.approx(-1.0)
 
 
 # drawn coil against the model

@@ -1,0 +1,21 @@
+P1dB bias running away at ss_hot
+================================
+
+With ant_l moved to the pin side of the ANT block, the p1db bench stopped
+at ss_hot with "16 dBm did not settle in 6 runs". Every run at +16 dBm
+rectified more current than its injection stood for (3.85 uA against
+0.68 uA in the first run, 3.12 against 1.70 uA in the sixth), while the
+loss rose with each injection from 1.99 to 3.40 dB. The lifted bias takes
+gate drive from the on devices, the loss and the swing on the inner nodes
+grow, and the junctions rectify still more, so no settled state exists
+below 1 dB of compression. Before the move the same level settled at
+2.255 dB (0.68 dB of compression), close to the same fold.
+
+The bench now recognises this case: when every run of a level rectifies
+more than it injects and the loss rises with the injection until it is
+1 dB above the small-signal loss, the level compresses by more than 1 dB
+once settled, the sweep stops, and the last settled level is printed as
+the lower end of the 1 dB point (see "Settled P1dB"). At ss_hot that is
++15 dBm, where the settled compression is 0.26 dB, against the
+specification's +12 dBm. The p1db bench at the other corners still
+reaches the +16 dBm ceiling.
