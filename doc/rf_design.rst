@@ -4,9 +4,9 @@ RF design of the switch core
 The switch core (``sw_core``) is a series-shunt SPDT of sg13_hv_nmos stacks
 with the body at VSS. Every RF node is biased at ``vb`` (VDD33/3) through
 rhigh feeds, and each gate is fed through its own 50 kohm rhigh resistor, so
-that it follows its channel at RF. The antenna inductor (``ant_l``)
-resonates the shunt capacitance of the antenna node and of the on path, and
-feeds the antenna node from a decoupled point at ``vb``. The core is drawn
+that it follows its channel at RF. The antenna inductor (``ant_l``) runs
+from the ANT pin to VSS on the pin side of the ANT DC block and resonates
+the shunt capacitance of the antenna node and of the on path through it. The core is drawn
 (see "Drawn switch core"), and every RF row of the specification is judged
 on its extraction.
 
@@ -26,9 +26,7 @@ node feeds (ANT, TX, RX)          rhigh 0.5u x 6.66u, 20 kohm    0.5 us with a 2
 shunt return feeds                rhigh 0.5u x 6.66u, 20 kohm    bias of the shunt returns
 DC blocks (ANT, TX, RX)           cap_cmim 129u x 129u, 25 pF    -j2.6 ohm in band, bottom plate on the port
 shunt returns                     cap_cmim 82u x 82u, 10 pF      -j6.5 ohm in band
-ant_l inductor                    w 14u, s 2.1u, d 190u, 3 turns 3.5 nH, Q 14 at 2.44 GHz (model)
-ant_l cold-end capacitor          cap_cmim 82u x 82u, 10 pF      AC ground of the cold end
-ant_l cold-end feed               rhigh 0.5u x 6.66u, 20 kohm    bias of the cold end
+ant_l inductor, ANT pin to VSS    w 14u, s 2.1u, d 202.4u, 3 t.  3.7 nH, Q 15.0 at 2.441 GHz, 27 C (EM)
 ================================= ============================== ============================================
 
 Finger form
@@ -141,28 +139,19 @@ TX and RX modes agree within 0.01 dB. Isolation is about 3 dB lower on the
 extraction, which adds about 54 fF of drain-source coupling across each
 series device.
 
-Antenna inductor model
-----------------------
+Antenna inductor
+----------------
 
-``models/inductor.spice`` holds the lumped model of the kit's inductor2
-PCell (octagon on TopMetal2). It is the pi model of Yue and Wong, "Physical
-modeling of spiral inductors on silicon" (IEEE Trans. Electron Devices,
-2000). The inductance is the modified Wheeler expression for an octagon from
-Mohan et al., "Simple accurate expressions for planar spiral inductances"
-(IEEE JSSC, 1999). The series resistance uses the TopMetal2 sheet resistance
-and thickness of the kit's typical interconnect data, with the skin depth at
-2.44 GHz and a temperature coefficient of aluminium. The oxide capacitance
-uses the 11.23 um stack below TopMetal2, and the substrate branch uses the
-substrate of the kit's openEMS inductor example (2 S/m, relative
-permittivity 11.9, 280 um). The PCell's feed lines of about 31 um on each
-side are counted in the length.
-
-For the PCell's default geometry (w 2u, s 2.1u, d 15.48u, one turn) the
-PCell states 33.3 pH and 0.578 ohm. The model gives 35.1 pH (5% high) and
-0.66 ohm at DC (14% high, the feed lines being the uncertain part). For the
-chosen geometry it gives 3.5 nH and 3.8 ohm at 2.44 GHz (Q 14). ant_l is not
-drawn, and the model does not hold current crowding in wide turns, so its
-Q is the largest uncertainty of the loss.
+ant_l is drawn from the kit's inductor2 PCell (three turns of 14 um on
+TopMetal2, inner span 202.4 um) and simulated through ``inductor2`` in
+``models/ant_l_em.spice``, a passive ladder fitted to an EM solve of the
+drawn polygons. The drawing, its checks and its extracted view are in
+doc/ant_l.rst, and the EM runs, their check against IHP's measured coil
+and the fit in doc/ant_l_em.rst. The coil sits on the pin side of the ANT
+block with its cold end at VSS, where it resonates the switch's capacitance
+through the 25 pF block and is the pin's ESD path (doc/esd.rst). Before it
+was drawn the coil was a lumped formula model at d 190u, which the PCell
+cannot draw at three turns of 14 um.
 
 Sensitivity of ant_l
 --------------------

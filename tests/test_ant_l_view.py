@@ -18,12 +18,13 @@ def view_lines():
     return [line.split() for line in VIEW.read_text().splitlines() if line and not line.startswith("*")]
 
 
-def test_the_view_holds_the_coil_once_and_no_capacitance_of_its_own():
+def test_the_view_holds_the_coil_once_and_only_its_stubs_beside_it():
     lines = view_lines()
     coils = [words for words in lines if words[0].lower().startswith("x") and "inductor2" in words]
     assert len(coils) == 1
     assert coils[0][1:4] == ["ant", "vss", "vss"]
-    assert not [words for words in lines if words[0].lower().startswith("c")]
+    stubs = [float(words[3]) for words in lines if words[0].lower().startswith("c")]
+    assert stubs and 0 < sum(stubs) < 10e-15
 
 
 def oxide_ff(text):
