@@ -20,13 +20,13 @@ fitted to ``build/em/ant_l.6um.json`` gives:
 =========== ========= ========= =====
 temperature L         R         Q
 =========== ========= ========= =====
-27 C        3.707 nH  3.800 ohm 14.96
-85 C        3.708 nH  4.342 ohm 13.10
+27 C        3.696 nH  3.743 ohm 15.14
+85 C        3.697 nH  4.277 ohm 13.26
 =========== ========= ========= =====
 
-The geometry-scaled lumped model that the band was first tuned on gave
-3.58 nH, 4.19 ohm and Q 13.1 at 27 C for the same PCell parameters, so
-that band moves down by about 1.7% on the drawn coil.
+The geometry-scaled lumped formula model that the band was first tuned on
+gave 3.58 nH, 4.19 ohm and Q 13.1 at 27 C for d 190u, which the PCell does
+not draw.
 
 Drawn coil
 ----------
@@ -51,8 +51,8 @@ outer extent                 294.82 um
 
 Beyond the PCell's pins the cell has 12 um TopMetal1 stubs that carry the
 labels ant and vss, and a ptap1 substrate tie under the vss stub, stacked
-from Metal1 to TopMetal1. The tie's TopMetal1 (8 um wide) merges with the
-vss stub and reaches 2.5 um beyond the ant stub.
+from Metal1 to TopMetal1. They are left out of the solve and belong to the
+extracted view (see "Solver set-up").
 
 Solver set-up
 -------------
@@ -91,13 +91,16 @@ faces are PEC. Each port is a 50 ohm lumped port from the end of a
 TopMetal1 feed (the one that carries the port label, ``ant`` or ``vss``)
 down to a PEC ground strip on the silicon beyond the feed ends, so the
 substrate returns to the same ground as the ports. Both ports lie on one
-plane, at the feed end nearest the coil (y = -13 um in ant_l, the end of
-the stubs), and ``em/polygons.py`` cuts away the metal beyond it, here
-20 um2 of the tie's TopMetal1. A port that ends short of the ground strip
-floats and the solve reads only a few fF (doc/failures/em_port_plane.rst),
-so ``em/solve.py`` stops when a port edge is off the strip's edge. The
-tie's role, the substrate tied to vss, is kept by the ground strip, which
-is the return of both ports. L, R and Q are taken
+plane. For ant_l that plane is the outer edge of the PCell's own pins
+(y = -1 um, ``-rd plane=pins``), and ``em/polygons.py`` cuts away what the
+cell draws beyond it (356 um2 of TopMetal1: the stubs and the tie's
+TopMetal1), which the extracted view carries as wiring. For the reference
+coil the plane is the feed end nearest the coil, so that its 57 um feeds
+are solved as they were measured. A port that ends short of the ground
+strip floats and the solve reads only a few fF
+(doc/failures/em_port_plane.rst), so ``em/solve.py`` stops when a port
+edge is off the strip's edge. The tie's role, the substrate tied to vss,
+is kept by the ground strip, which is the return of both ports. L, R and Q are taken
 from 1/Y11 (hot end driven, cold end grounded), and the pi network
 (series -1/Y12, shunts Y11 + Y12 and Y22 + Y12) is what the fit uses.
 
@@ -112,23 +115,22 @@ before the correction.
 ============================================ ====== ======= ===== ====== ====== ====== ==== ======
 run                                          size   tets    GHz   L nH   R ohm  Q      s    GB
 ============================================ ====== ======= ===== ====== ====== ====== ==== ======
-reference_coil.6um (2.3, 2.4, 5 GHz)         6 um   51,622  2.4   1.6748 1.3885 18.19  156  7.7
-reference_coil.5um                           5 um   72,358  2.4   1.6761 1.3812 18.30  86   10.0
-reference_coil.first_merged, first order     6 um   51,622  2.4   1.6125 1.4474 16.80  11   1.4
+reference_coil.6um (2.3, 2.4, 5 GHz)         6 um   51,622  2.4   1.6748 1.3885 18.19  152  7.7
+reference_coil.5um                           5 um   72,358  2.4   1.6761 1.3812 18.30  98   10.0
+reference_coil.first_merged, first order     6 um   51,622  2.4   1.6125 1.4474 16.80  12   1.4
 reference_coil.first_split, first order      6 um   98,227  2.4   1.6194 1.4531 16.81  20   2.2
-ant_l.7um                                    7 um   61,569  2.441 3.7187 2.8139 20.27  85   8.6
-ant_l.6um (ten frequencies, 1.2 to 8 GHz)    6 um   81,333  2.441 3.7133 2.7906 20.41  948  12.7
+ant_l.7um                                    7 um   61,035  2.441 3.7072 2.7893 20.38  73   8.5
+ant_l.6um (ten frequencies, 1.2 to 8 GHz)    6 um   80,473  2.441 3.7015 2.7640 20.54  913  12.4
 ============================================ ====== ======= ===== ====== ====== ====== ==== ======
 
 Refining the mesh moves L by 0.08% and R by 0.5% on the reference coil
-(6 to 5 um) and L by 0.15% and R by 0.8% on ant_l (7 to 6 um). The fit
+(6 to 5 um) and L by 0.15% and R by 0.9% on ant_l (7 to 6 um). The fit
 uses the 6 um runs of both coils, so that the correction found on the
 reference coil is applied at the same mesh density. The time is wall-clock
 time on two threads, including meshing, and the memory is the peak resident
-set in GiB. A run is stopped above 13.5 GiB. In the ``make em`` that
-produced the ant_l runs, the reference coil's runs were up to date and were
-not repeated, and the two ant_l runs and the fit took 18 minutes and
-34 core-minutes (user and system time). In a fresh venv the first run
+set in GiB. A run is stopped above 13.5 GiB. The ``make em`` that
+produced these runs solved both coils and fitted in about 22 minutes of
+wall-clock time. In a fresh venv the first run
 takes several minutes longer, because numba compiles its kernels once.
 
 Measured reference coil
@@ -168,7 +170,7 @@ multiplied by two factors, and the vias are added after:
   the half-space value, Re[(1+j) coth((1+j) t/2δ)] for each metal, weighted
   by each metal's share of the dc loss. It is 1.379 for the reference coil
   at 2.4 GHz (TopMetal1 13.3% of the loss, ``reference_coil.6um``) and
-  1.376 for ant_l at 2.441 GHz (14.3%, ``ant_l.6um``).
+  1.367 for ant_l at 2.441 GHz (13.0%, ``ant_l.6um``).
 * A residual factor of 1.0672, which makes the corrected reference coil
   read its measured R at 2.4 GHz.
 
@@ -202,7 +204,7 @@ rscale          1          factor on every metal resistance
 =============== ========== ========================================================
 
 The series branch is a ladder: r0, the dc resistance of the drawn metal
-and vias (2.242 ohm, from a resistive grid of the polygons), then l0, then
+and vias (2.211 ohm, from a resistive grid of the polygons), then l0, then
 two sections of an inductor in parallel with a resistor, for the skin
 effect and current crowding, with cw across the whole coil. Each section's
 corner frequency R/(2 pi L) is held between 50 MHz and 30 GHz. The first
@@ -213,10 +215,9 @@ capacitor to b. Every element is positive, so the subcircuit is passive at
 every frequency, and the pytest case evaluates it in ngspice from 1 MHz to
 20 GHz as a three-port to show it.
 
-The solve covers the 12 um stubs up to the port plane, and the extracted
-view (``layout/ant_l_view.py``) adds the ant stub's capacitance (2.4 fF)
-once more as wiring outside the subcircuit. That is 2.5% of coxp, the
-oxide capacitance at the hot end, and it is counted twice.
+The solve ends at the PCell's pins, and the extracted view
+(``layout/ant_l_view.py``) adds the ant stub's capacitance (2.4 fF) as the
+wiring outside the subcircuit, so it is counted once.
 
 The metal resistors carry tc1 = 3.9e-3 (aluminium), the substrate resistors
 tc1 = 7.3e-3 from the lattice mobility of holes in silicon. At the default
@@ -233,21 +234,21 @@ times. Fit against the corrected ``build/em/ant_l.6um.json`` run, 27 C:
 ====== ======== ======= ====== ======= ======= ===== ===== ======
 GHz    EM L nH  fit L   dL %   EM R    fit R   EM Q  fit Q dQ %
 ====== ======== ======= ====== ======= ======= ===== ===== ======
-1.2    3.5902   3.5348  -1.54  2.944   2.974   9.19  8.96  -2.54
-2.3    3.6888   3.6794  -0.26  3.676   3.671   14.50 14.48 -0.10
-2.4    3.7050   3.6990  -0.16  3.766   3.761   14.83 14.83 -0.03
-2.441  3.7121   3.7074  -0.13  3.805   3.800   14.96 14.96 -0.01
-2.5    3.7225   3.7197  -0.07  3.861   3.858   15.14 15.15 +0.02
-2.6    3.7411   3.7416  +0.01  3.961   3.960   15.43 15.44 +0.05
-3.5    3.9679   3.9967  +0.72  5.160   5.206   16.91 16.88 -0.17
-5.0    4.6699   4.7526  +1.77  9.320   9.601   15.74 15.55 -1.21
-6.5    6.2185   6.3841  +2.66  21.964  22.808  11.56 11.43 -1.14
-8.0    10.8705  11.1727 +2.78  91.559  92.346  5.97  6.08  +1.90
+1.2    3.5791   3.5243  -1.53  2.902   2.933   9.30  9.06  -2.56
+2.3    3.6772   3.6680  -0.25  3.622   3.616   14.67 14.66 -0.10
+2.4    3.6934   3.6875  -0.16  3.710   3.705   15.01 15.01 -0.03
+2.441  3.7003   3.6958  -0.12  3.748   3.743   15.14 15.14 -0.01
+2.5    3.7107   3.7081  -0.07  3.803   3.800   15.33 15.33 +0.02
+2.6    3.7293   3.7298  +0.02  3.902   3.900   15.61 15.62 +0.06
+3.5    3.9547   3.9829  +0.71  5.078   5.122   17.13 17.10 -0.16
+5.0    4.6516   4.7317  +1.72  9.156   9.424   15.96 15.77 -1.17
+6.5    6.1840   6.3436  +2.58  21.492  22.289  11.75 11.62 -1.09
+8.0    10.7516  11.0413 +2.69  88.476  89.165  6.11  6.22  +1.90
 ====== ======== ======= ====== ======= ======= ===== ===== ======
 
-In the band the fit is within 0.26% in L and 0.10% in Q. Towards the
-coil's self-resonance the error in L grows to 2.8%, and at 1.2 GHz, below
-the points whose resistance is fitted, L is 1.5% and Q 2.5% low.
+In the band the fit is within 0.25% in L and 0.10% in Q. Towards the
+coil's self-resonance the error in L grows to 2.7%, and at 1.2 GHz, below
+the points whose resistance is fitted, L is 1.5% and Q 2.6% low.
 
 .. figure:: ant_l_em.png
 
@@ -258,8 +259,11 @@ the points whose resistance is fitted, L is 1.5% and Q 2.5% low.
 Retune screening
 ----------------
 
-The band is to be retuned at ss_hot on the drawn coil. With the subcircuit
-above, L and R scaled together (Q held) move the sp_tx figures at ss_hot
+The band was retuned at ss_hot on the drawn coil. The screening below was
+run on an earlier solve of the same cell with its ports at the ends of the
+stubs (3.707 nH, 3.800 ohm, Q 14.96 at 27 C), which reads within 0.3% of
+the subcircuit above in L and 1.5% in R. With that subcircuit, L and R
+scaled together (Q held) move the sp_tx figures at ss_hot
 on the extracted core as follows (lscale and rscale both set to the
 scale):
 
@@ -346,7 +350,16 @@ not across the band.
 
 The EM inductance of the two-turn coils is 2.6 to 4.3% under the ratio
 that the modified Wheeler expression predicts, and that of three turns at
-w 12u 1% under it. The drawn ``PCELL`` is not changed by this screening.
+w 12u 1% under it.
+
+The two-turn coils lose 0.07 to 0.09 dB less, but none of them passes the
+kit's DRC as the PCell draws it: the PCell's no-fill layers reach 60 um
+beyond the TopMetal2 outline, and GFil.i allows a GatPoly no-fill area of
+at most 400 um by 400 um, so no outline over 340 um is legal (the two-turn
+coil at w 20u, d 360u drew 504 um of no-fill and failed GFil.i). No
+two-turn coil within 340 um reaches 3.1 nH, and three turns at w 12u lose
+more than the drawn coil. The drawn three-turn coil at w 14u therefore
+stays (doc/failures/ant_l_two_turn_nofill.rst).
 
 Tests
 -----

@@ -156,9 +156,10 @@ cannot draw at three turns of 14 um.
 Sensitivity of ant_l
 --------------------
 
-The inductance was scaled by 0.9 and 1.1, and the series resistance doubled
-(Q about halved), through the ``lscale`` and ``rscale`` parameters of the
-model, on the extracted core at ss_hot::
+The inductance was scaled by 0.9 and 1.1, and the series resistance
+doubled (Q about halved), through the ``lscale`` and ``rscale`` parameters
+of the coil's subcircuit, on the extracted core and the drawn coil at
+ss_hot::
 
    signoff sim signoff/wanswitch.toml sp_tx --corner ss_hot
    .venv/bin/python -m wanswitch.sensitivity tx ss_hot
@@ -166,15 +167,27 @@ model, on the extracted core at ss_hot::
 =========== ======= ======= =======
 case        IL dB   iso dB  S11 dB
 =========== ======= ======= =======
-nominal     1.57    43.9    -20.2
-L -10%      1.67    43.9    -27.6
-L +10%      1.55    43.8    -16.6
-Q halved    1.98    44.2    -18.6
+nominal     1.50    43.8    -16.4
+L -10%      1.51    43.8    -19.9
+L +10%      1.52    43.8    -14.2
+Q halved    1.75    44.0    -16.7
 =========== ======= ======= =======
 
-S11 holds in every case. With Q halved the loss exceeds the specification's
-limit of 1.8 dB, so the inductor's Q must be confirmed by an
-electromagnetic simulation of the drawn inductor.
+``lscale`` scales the inductances alone, so the two L cases also move Q by
+10%. S11 and the loss hold in every case, and halving the Q of the drawn
+coil uses up 0.25 dB of the 0.30 dB margin at ss_hot.
+
+Retune on the drawn coil
+------------------------
+
+The band was tuned on the lumped coil at d 190u, which the PCell cannot
+draw. On the drawn coil (3.70 nH, Q 15.1 at 27 C) the resonance sits a
+little below the band, and a constant-Q sweep of its inductance puts the
+least loss at about 0.85 to 0.9 of it (doc/ant_l_em.rst, "Retune
+screening"). No legal PCell geometry reaches that without losing Q or
+breaking the fill-exclusion rule GFil.i, and a smaller ANT block loses
+more than it gains (doc/failures/ant_l_two_turn_nofill.rst), so the drawn
+coil stays. The figures of the sign-off on it are in the README.
 
 Bench methods
 -------------
