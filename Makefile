@@ -47,6 +47,15 @@ test: $(VENV_READY)
 	signoff run signoff/ant_l.toml
 	signoff run signoff/sw_core.toml
 	signoff run signoff/wanswitch.toml
+	$(MAKE) esd
+
+# 2 kV human-body strike on ANT at every corner; it prints figures that no row judges, so the
+# sign-off run leaves it out and it runs here (doc/esd.rst)
+ESD := build/esd
+
+.PHONY: esd
+esd: $(VENV_READY) netlist
+	$(PYTHON) -m wanswitch.rundir $(ESD) 'signoff sim signoff/wanswitch.toml esd -j 2 --out "$$RUN"'
 
 # benches by hand, one corner at a time
 # signoff sim --out empties its folder before it reads the corner, so CORNER, MODE and VIEW are

@@ -32,7 +32,9 @@ TC_SILICON = 2.2 / 300.0
 # takes the corrected resistance from 2 GHz up and the dc resistance below.
 LOW_FREQUENCY = 2.0e9
 BAND = (2.3e9, 2.6e9)
-CORNERS = (0.05e9, 30e9)
+# a section at 30 GHz (a 5 ps time constant) left the slow transient of the detector bench without
+# a step at the antenna node, so the corners stop at 15 GHz
+CORNERS = (0.05e9, 15e9)
 
 PCELL_PATTERN = "pcell"
 

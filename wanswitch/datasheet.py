@@ -30,6 +30,7 @@ PLOTS = {
     "compression": Path("doc/datasheet_compression.png"),
     "wake": Path("doc/datasheet_wake.png"),
 }
+ESD_RUN = Path("build/esd")
 LAYOUT = Path("doc/sw_core_layout.png")
 COIL_LAYOUT = Path("doc/ant_l_layout.png")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
@@ -253,7 +254,8 @@ ESD_FIGURES = ("pin_v", "mim_v", "gate_v")
 
 
 def esd(run):
-    """Worst voltages of the esd bench at each corner, from each run's printed figures."""
+    """Worst voltages of the esd bench at each corner, from each run's printed figures in the
+    folder of make esd."""
     rows = []
     for corner in CORNERS:
         path = run / "spec" / "esd" / corner / "command.log"
@@ -342,7 +344,7 @@ def write(run):
     shares = currents(run)
     match = port_match(run)
     compressed = compression(run, values)
-    strikes = esd(run)
+    strikes = esd(ESD_RUN)
 
     def share(corner, name):
         value = shares.get((corner, name))
