@@ -20,8 +20,8 @@ fitted to ``build/em/ant_l.6um.json`` gives:
 =========== ========= ========= =====
 temperature L         R         Q
 =========== ========= ========= =====
-27 C        3.696 nH  3.743 ohm 15.14
-85 C        3.697 nH  4.277 ohm 13.26
+27 C        3.695 nH  3.743 ohm 15.14
+85 C        3.696 nH  4.272 ohm 13.27
 =========== ========= ========= =====
 
 The geometry-scaled lumped formula model that the band was first tuned on
@@ -207,9 +207,12 @@ The series branch is a ladder: r0, the dc resistance of the drawn metal
 and vias (2.211 ohm, from a resistive grid of the polygons), then l0, then
 two sections of an inductor in parallel with a resistor, for the skin
 effect and current crowding, with cw across the whole coil. Each section's
-corner frequency R/(2 pi L) is held between 50 MHz and 30 GHz. The first
-settles at 285 MHz, the second at 30 GHz, where it adds a loss that rises
-with the square of frequency through the band. Each end has
+corner frequency R/(2 pi L) is held between 50 MHz and 15 GHz. The first
+settles at 277 MHz, the second at 15 GHz, where it adds a loss that rises
+with the square of frequency through the band. The upper bound keeps the
+ladder's shortest time constant at 10.6 ps: with 30 GHz (5 ps) a slow
+detector transient lost its step at the antenna node
+(doc/failures/ant_l_ladder_stiffness.rst). Each end has
 an oxide capacitor to a substrate node, which has a resistor and a
 capacitor to b. Every element is positive, so the subcircuit is passive at
 every frequency, and the pytest case evaluates it in ngspice from 1 MHz to
@@ -234,21 +237,21 @@ times. Fit against the corrected ``build/em/ant_l.6um.json`` run, 27 C:
 ====== ======== ======= ====== ======= ======= ===== ===== ======
 GHz    EM L nH  fit L   dL %   EM R    fit R   EM Q  fit Q dQ %
 ====== ======== ======= ====== ======= ======= ===== ===== ======
-1.2    3.5791   3.5243  -1.53  2.902   2.933   9.30  9.06  -2.56
-2.3    3.6772   3.6680  -0.25  3.622   3.616   14.67 14.66 -0.10
-2.4    3.6934   3.6875  -0.16  3.710   3.705   15.01 15.01 -0.03
-2.441  3.7003   3.6958  -0.12  3.748   3.743   15.14 15.14 -0.01
-2.5    3.7107   3.7081  -0.07  3.803   3.800   15.33 15.33 +0.02
-2.6    3.7293   3.7298  +0.02  3.902   3.900   15.61 15.62 +0.06
-3.5    3.9547   3.9829  +0.71  5.078   5.122   17.13 17.10 -0.16
-5.0    4.6516   4.7317  +1.72  9.156   9.424   15.96 15.77 -1.17
-6.5    6.1840   6.3436  +2.58  21.492  22.289  11.75 11.62 -1.09
-8.0    10.7516  11.0413 +2.69  88.476  89.165  6.11  6.22  +1.90
+1.2    3.5791   3.5224  -1.58  2.902   2.923   9.30  9.09  -2.27
+2.3    3.6772   3.6670  -0.28  3.622   3.614   14.67 14.66 -0.07
+2.4    3.6934   3.6866  -0.18  3.710   3.704   15.01 15.01 -0.03
+2.441  3.7003   3.6949  -0.15  3.748   3.743   15.14 15.14 -0.01
+2.5    3.7107   3.7072  -0.09  3.803   3.800   15.33 15.33 -0.00
+2.6    3.7293   3.7290  -0.01  3.902   3.901   15.61 15.62 +0.01
+3.5    3.9547   3.9831  +0.72  5.078   5.135   17.13 17.06 -0.41
+5.0    4.6516   4.7360  +1.82  9.156   9.461   15.96 15.73 -1.47
+6.5    6.1840   6.3622  +2.88  21.492  22.371  11.75 11.62 -1.16
+8.0    10.7516  11.1456 +3.66  88.476  90.001  6.11  6.22  +1.91
 ====== ======== ======= ====== ======= ======= ===== ===== ======
 
-In the band the fit is within 0.25% in L and 0.10% in Q. Towards the
-coil's self-resonance the error in L grows to 2.7%, and at 1.2 GHz, below
-the points whose resistance is fitted, L is 1.5% and Q 2.6% low.
+In the band the fit is within 0.28% in L and 0.07% in Q. Towards the
+coil's self-resonance the error in L grows to 3.7%, and at 1.2 GHz, below
+the points whose resistance is fitted, L is 1.6% and Q 2.3% low.
 
 .. figure:: ant_l_em.png
 
