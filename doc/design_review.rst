@@ -132,13 +132,13 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - serious
      - ant_l drawn from the kit's inductor2 PCell by ``layout/ant_l.py`` with a substrate tie at its cold end; an EM solve of the drawn polygons in EMerge, its conductor treatment checked against the measured coil (L within 0.3%, Q 12.9 at 2.4 GHz after the correction), fitted to a passive ladder that both the schematic and the extracted view use. The band was retuned on it within the fill-exclusion limit of the PCell.
      - signoff/ant_l.toml (DRC, LVS, coil_q at every corner, fault_coil); sp_tx, sp_rx and p1db at every corner with the drawn coil; ``make em`` (doc/ant_l_em.rst); "Two-turn antenna coil against the fill-exclusion limit"
-     - met: Q 13.1 to 16.3 over the corners, 1.51 dB at ss_hot with the drawn coil
+     - met: Q 13.2 to 16.4 over the corners, 1.50 dB at ss_hot with the drawn coil (fresh-clone run of 82f8e9c)
    * - N2
      - The antenna pin faced a bare MIM DC block with no ESD path.
      - serious
      - ant_l moved to the pin side of the ANT block with its cold end at VSS, so it is the resonator and the pin's ESD path at once; the cold-end capacitor and its feed are gone, and ant_n keeps its feed from vb.
      - esd bench (2 kV human-body strike of each polarity, supplies unpowered and up) at every corner; sp_tx and sp_rx at every corner
-     - met: see doc/esd.rst
+     - printed: at most 8.2 V at the pin and 5.2 V across a MIM, against 15 V; gates 5.8 V for under 1 ns, above the 3.3 V operating rating, for which no pulse rating is given (doc/esd.rst)
    * - N5
      - The system bench stopped with timestep too small at vdd12ok's ``sense`` node during a supply ramp at fs_cold (VDD33 3.6 V), and at 3.0 V it saw the bias header on during that ramp, while the crossings had run only the blocks' own short benches. Both supplies falling together pulled ``sense`` 0.8 V below ground through its tracking capacitor, so on the next VDD33-first ramp ``sense_b`` rose and ``safe_b`` pulsed to about 1.3 V at every corner tried. The inner nodes of the long-channel load stack had no capacitance of their own, and the quasi-static model moved them by volts.
      - serious
@@ -156,7 +156,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - moderate
      - sp_tx and sp_rx print ``s22_db``, the worst in-band match of the throw in use, beside the judged figures, and ``make datasheet`` shows it per corner. The 21 nets are the poly bodies of the core's 21 rhigh resistors, which Magic extracts as nodes of their own, and the kit's rhigh model already carries their capacitance, so they stay and are described in "Drawn switch core".
      - pytest on the S22 measurement (known answer, the throw in use against the other port and the antenna, a garbled raw file) and the datasheet table; sp_tx and sp_rx at every corner; ``signoff run signoff/sw_core.toml``
-     - S22 -12.4 dB worst (ss_hot) on the extracted core, no limit; sw_core still SIGNOFF PASS
+     - S22 -12.1 dB worst (ss_hot) on the extracted core and drawn coil, no limit; sw_core still SIGNOFF PASS
    * - M4
      - A diode string on the pin cannot pass the negative half-cycle: every ESD diode of the kit at the pin is a junction to the substrate and clamps near -0.6 V (about +5.6 dBm in 50 ohm).
      - serious

@@ -117,37 +117,39 @@ needs that step: at +16 dBm it agreed within 3% with a 2.5 ps run, while a
 Results
 -------
 
-Settled loss and P1dB on the extracted core, one run per corner::
+Settled loss and P1dB on the extracted core and the drawn coil, from the
+fresh-clone ``.ci/run`` of commit 82f8e9c (``signoff run
+signoff/wanswitch.toml``, one run per corner)::
 
-   signoff sim signoff/wanswitch.toml p1db --corner CORNER --out build/p1db_CORNER
+   signoff sim signoff/wanswitch.toml p1db --corner CORNER
 
-======== ======== ======== ======== ======== ============== ============== ======== ======== ==============
-corner   loss     loss     loss     loss     compression    compression    printed  runs     core-minutes
+======== ======== ======== ======== ======== ============== ============== ========= ========
+corner   loss     loss     loss     loss     compression    compression    printed   runs
          0 dBm    +14 dBm  +15 dBm  +16 dBm  +14 dBm        +16 dBm        P1dB
-======== ======== ======== ======== ======== ============== ============== ======== ======== ==============
-tt       1.167    1.218    1.237    1.287    0.05           0.12 (0.09)    16       6        2.1
-ss_hot   1.571    1.673    1.819    2.255    0.10           0.68 (0.25)    16       9        2.9
-ss_cold  1.122    1.197    1.226    1.331    0.08           0.21 (0.14)    16       5        2.2
-ff_hot   1.279    1.320    1.335    1.375    0.04           0.10 (0.07)    16       5        2.1
-======== ======== ======== ======== ======== ============== ============== ======== ======== ==============
+======== ======== ======== ======== ======== ============== ============== ========= ========
+tt       1.119    1.172    1.190    1.228    0.05           0.11 (0.09)    16        5
+ss_hot   1.489    1.639    1.748    ran away 0.15           over 1 (0.22)  15        14
+ss_cold  1.124    1.221    1.255    1.317    0.10           0.19 (0.14)    16        7
+ff_hot   1.178    1.220    1.235    1.263    0.04           0.09 (0.07)    16        5
+======== ======== ======== ======== ======== ============== ============== ========= ========
 
 Losses are in dB, compression is the settled loss less that at 0 dBm (in
-parentheses as stepped), runs are the single-level runs after the staircase,
-and core-minutes are those of the whole bench (``signoff sim``'s user time).
-The clamping onset is +15 dBm at ss_hot and +16 dBm at the other corners,
-so levels from +12 dBm (ss_hot) or +13 dBm were iterated. On the schematic
-core at ss_hot (``make p1db CORNER=ss_hot VIEW=sch``, 2.5 core-minutes) the
-loss is 1.475 dB at 0 dBm and 2.193 dB settled at +16 dBm, a compression of
-0.72 dB.
+parentheses as stepped), and runs are the single-level runs after the
+staircase. The four corners took 12.5 core-minutes in that run.
 
-The settled P1dB lies above the +16 dBm ceiling at every corner, so the
-bench prints 16 dBm. The specification's +12 dBm and the design target of
-+14 dBm at ss_hot are met: at ss_hot the settled compression is 0.10 dB at
-+14 dBm and 0.68 dB at +16 dBm. Settling lifts ``vb`` at +16 dBm from
-0.979 V to 1.260 V at ss_hot, and the lowest point of ``tx_n`` and
-``ant_n`` then sits at -0.59 V. The loss rises with the bias because the
-on devices lose gate drive, so the settled compression at ss_hot is 2.7
-times the stepped one.
+At tt, ss_cold and ff_hot the settled P1dB lies above the +16 dBm ceiling,
+so the bench prints 16 dBm. At ss_hot the bias runs away at +16 dBm: its
+six runs rectified 1.2 to 6.3 times their injection while the loss rose
+from 1.93 to 3.14 dB, so the settled 1 dB point lies between +15 and
++16 dBm and the bench prints +15 dBm, where the settled compression is
+0.26 dB. The specification's +12 dBm is met at every corner, and the
+design target of +14 dBm at ss_hot with 0.15 dB of compression there.
+Before ant_l was drawn and moved to the pin, the same level settled at
+2.255 dB (0.68 dB of compression, doc/failures/p1db_runaway_ss_hot.rst).
+
+The figure and the table below, and the validation that follows, were
+recorded before ant_l was drawn and moved to the pin, with the lumped coil
+at ``ant_n``, and have not been repeated since.
 
 .. figure:: p1db_ss_hot.png
 

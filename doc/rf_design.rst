@@ -173,7 +173,7 @@ L +10%      1.52    43.8    -14.2
 Q halved    1.75    44.0    -16.7
 =========== ======= ======= =======
 
-``lscale`` scales the inductances alone, so the two L cases also move Q by
+These runs are at commit 6580d07. ``lscale`` scales the inductances alone, so the two L cases also move Q by
 10%. S11 and the loss hold in every case, and halving the Q of the drawn
 coil uses up 0.25 dB of the 0.30 dB margin at ss_hot.
 
@@ -264,6 +264,7 @@ The run is kept in build/runs/sp_tx_ss_hot_ext.
 
 The sp benches print ``s22_db``, the worst match in band of the throw in
 use (TX in sp_tx, RX in sp_rx), beside the judged figures. No row of the
-specification limits it. In ``signoff sim signoff/wanswitch.toml sp_tx
-sp_rx`` it reads -13.5 dB at tt, -12.4 dB at ss_hot, -13.2 dB at ss_cold
-and -13.8 dB at ff_hot, the same within 0.01 dB in both modes.
+specification limits it. In the fresh-clone ``.ci/run`` of commit 82f8e9c
+(extracted core, drawn coil) it reads -13.1 dB at tt, -12.1 dB at ss_hot,
+-12.7 dB at ss_cold and -13.3 dB at ff_hot, the same within 0.01 dB in
+both modes.

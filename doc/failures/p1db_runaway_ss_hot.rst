@@ -1,8 +1,8 @@
 P1dB bias running away at ss_hot
 ================================
 
-With ant_l moved to the pin side of the ANT block, the p1db bench stopped
-at ss_hot with "16 dBm did not settle in 6 runs". Every run at +16 dBm
+With ant_l moved to the pin side of the ANT block (still the lumped coil),
+the p1db bench stopped at ss_hot with "16 dBm did not settle in 6 runs". Every run at +16 dBm
 rectified more current than its injection stood for (3.85 uA against
 0.68 uA in the first run, 3.12 against 1.70 uA in the sixth), while the
 loss rose with each injection from 1.99 to 3.40 dB. The lifted bias takes
@@ -17,5 +17,5 @@ more than it injects and the loss rises with the injection until it is
 once settled, the sweep stops, and the last settled level is printed as
 the lower end of the 1 dB point (see "Settled P1dB"). At ss_hot that is
 +15 dBm, where the settled compression is 0.26 dB, against the
-specification's +12 dBm. The p1db bench at the other corners still
-reaches the +16 dBm ceiling.
+specification's +12 dBm (fresh-clone run of commit 82f8e9c, drawn coil).
+The p1db bench at the other corners still reaches the +16 dBm ceiling.

@@ -2,7 +2,7 @@
 
 wanswitch is the single-pole double-throw transmit/receive antenna switch of a 2.4 GHz wearable radio on IHP SG13G2, delivered as a hard macro with power-down and a defined wake-up. The antenna port (ANT) is connected either to the power amplifier throw (TX) or to the LNA throw (RX). Every RF port is 50 ohm and DC-blocked inside the macro.
 
-The switch is built from sg13_hv_nmos stacks on the grounded substrate. No negative supply is needed: the RF nodes are biased at VDD33/3, and the gates swing 0 to 3.3 V through large rhigh resistors so that each gate floats at RF. A shunt inductor at the antenna node (ant_l) resonates the junction capacitance of the wide devices and feeds the node its bias. A SystemVerilog sequencer holds both throws off until a ready detector reports that the bias has settled, then applies the requested mode.
+The switch is built from sg13_hv_nmos stacks on the grounded substrate. No negative supply is needed: the RF nodes are biased at VDD33/3, and the gates swing 0 to 3.3 V through large rhigh resistors so that each gate floats at RF. A shunt inductor from the antenna pin to VSS (ant_l), on the pin side of the ANT DC block, resonates the junction capacitance of the wide devices and is the pin's ESD path, so ANT is DC-grounded through the macro and its pad must carry no diode clamps. A SystemVerilog sequencer holds both throws off until a ready detector reports that the bias has settled, then applies the requested mode.
 
 ```
                       VDD12           VDD33
@@ -25,55 +25,57 @@ The switch is built from sg13_hv_nmos stacks on the grounded substrate. No negat
 
 ## Results
 
-Every figure below comes from `bash .ci/run` in a fresh clone of commit 18c0d1e, run on two cores (`taskset -c 0,1`), with its `signoff run` on both configurations. The switch core is the drawn and extracted layout (capacitance only) in every bench; ant_l, the drivers, the bias, the detector and the sequencer stay schematic, which is why signoff's own table tags the rows "schematic". The RF and ripple rows ran at all four corners, the system bench at every corner with VDD33 at 3.0 and 3.6 V, and the detector threshold over 20 fixed-seed mismatch samples at tt. Both signoff/sw_core.toml and signoff/wanswitch.toml ended SIGNOFF PASS, and all four planted faults (fault_layout in sw_core.toml, fault_circuit, fault_circuit_model and fault_logic) were caught. The power-down current is a stretch row, which gates nothing, and stays missed.
+Every figure below comes from `bash .ci/run` in a fresh clone of commit 82f8e9c, run on two cores (`taskset -c 0,1`) with an empty HOME, with its `signoff run` on all three configurations and `make esd`. The switch core is its drawn and extracted layout (capacitance only) and ant_l is the drawn coil, simulated through its EM-derived subcircuit, in every RF bench. The drivers, the bias, the detector and the sequencer stay schematic, which is why signoff's own table tags the rows "schematic". The RF and ripple rows ran at all four corners, the system bench at every corner with VDD33 at 3.0 and 3.6 V, and the detector threshold over 20 fixed-seed mismatch samples at tt. signoff/ant_l.toml, signoff/sw_core.toml and signoff/wanswitch.toml all ended SIGNOFF PASS, and all five planted faults (fault_coil in ant_l.toml, fault_layout in sw_core.toml, fault_circuit, fault_circuit_model and fault_logic) were caught. The power-down current is a stretch row, which gates nothing, and stays missed.
 
 | figure | limit | worst | corner | view |
 |---|---|---|---|---|
-| insertion loss TX to ANT, worst in band | 1.8 dB max | 1.57 dB | ss_hot | extracted core |
-| insertion loss ANT to RX, worst in band | 1.8 dB max | 1.57 dB | ss_hot | extracted core |
-| isolation to the off throw, worst in band, both modes | 25 dB min | 43.8 dB | ss_hot | extracted core |
-| antenna S11, worst in band, both modes | -10 dB max | -19.4 dB | ss_cold | extracted core |
-| TX input P1dB at 2.441 GHz, settled bias | +12 dBm min | no 1 dB compression up to +16 dBm, the sweep ceiling (printed as 16) | every corner | extracted core |
-| ripple sideband, 20 mV at 10 MHz on VDD33 | -60 dBc max | -78.9 dBc | ss_hot | extracted core |
-| ripple sideband, 20 mV at 10 MHz on VDD12 | -60 dBc max | -106.7 dBc | ss_hot | extracted core |
-| wake-up to loss within 0.2 dB of final | 20 us max | 2.50 us | tt, ff_hot | extracted core |
-| whole-circuit function errors | 0 | 0 | every corner, VDD33 3.0 and 3.6 V | extracted core |
-| detector threshold, 20 mismatch samples | 80 to 97% | 85.7 to 89.0% | tt | extracted core |
-| detector start-up | 5 us max | 0.46 us | ss_hot, VDD33 3.0 V | extracted core |
-| total active current | 30 uA max | 13.3 uA | tt | extracted core |
-| power-down current (stretch) | 100 nA max | 1661 nA, missed | ff_hot | extracted core |
+| insertion loss TX to ANT, worst in band | 1.8 dB max | 1.50 dB | ss_hot | extracted core, drawn coil |
+| insertion loss ANT to RX, worst in band | 1.8 dB max | 1.50 dB | ss_hot | extracted core, drawn coil |
+| isolation to the off throw, worst in band, both modes | 25 dB min | 43.8 dB | ss_hot | extracted core, drawn coil |
+| antenna S11, worst in band, both modes | -10 dB max | -16.0 dB | ss_cold | extracted core, drawn coil |
+| TX input P1dB at 2.441 GHz, settled bias | +12 dBm min | +15 dBm, the lower end of a 1 dB point between +15 and +16 dBm; at the other corners no 1 dB compression up to the +16 dBm ceiling | ss_hot | extracted core, drawn coil |
+| ripple sideband, 20 mV at 10 MHz on VDD33 | -60 dBc max | -78.8 dBc | ss_hot | extracted core, drawn coil |
+| ripple sideband, 20 mV at 10 MHz on VDD12 | -60 dBc max | -113.9 dBc | ff_hot | extracted core, drawn coil |
+| wake-up to loss within 0.2 dB of final | 20 us max | 2.50 us | every corner | extracted core, drawn coil |
+| whole-circuit function errors | 0 | 0 | every corner, VDD33 3.0 and 3.6 V | extracted core, drawn coil |
+| detector threshold, 20 mismatch samples | 80 to 97% | 86.3 to 88.8% | tt | extracted core, drawn coil |
+| detector start-up | 5 us max | 0.46 us | ss_hot, VDD33 3.0 V | extracted core, drawn coil |
+| total active current | 30 uA max | 13.3 uA | tt | extracted core, drawn coil |
+| power-down current (stretch) | 100 nA max | 1661 nA, missed | ff_hot | extracted core, drawn coil |
+| quality factor of ant_l at 2.441 GHz (ant_l.toml) | 10 min | 13.2 | ss_hot, ff_hot | drawn coil, EM-derived |
 | isolation of the core alone (sw_core.toml) | 25 dB min | 44.7 dB | ss_hot | layout |
-| model against transistors, insertion loss at 2.441 GHz | 0.2 dB max | 0.008 dB | ff_hot | model against extracted core |
-| two-tone IIP3 of the TX path (stretch) | +25 dBm min | +31.2 dBm | ss_hot | model |
+| model against transistors, insertion loss at 2.441 GHz | 0.2 dB max | 0.009 dB | ff_hot | model against extracted core and drawn coil |
+| two-tone IIP3 of the TX path (stretch) | +25 dBm min | +31.5 dBm | ss_hot | model |
 | self-checking sequencer bench, failures | 0 | 0 | tt | RTL |
 | outputs unknown after reset, Icarus | 0 | 0 | tt | RTL |
 | stock OpenROAD flow, routed DRC and antenna violations | 0 | 0 | slow and fast | routed sequencer |
 | setup slack, 5% derate, 32 MHz | 0 ns min | 2.99 ns | slow | routed sequencer |
 | hold slack, 5% derate | 0 ns min | 0.12 ns | fast | routed sequencer |
 
-The power-down current is almost all leakage of the sequencer's kit cells on VDD12 at 85 C (1632 nA), see doc/failures/seq_leakage_ff_hot.rst. The open items, with their reasons, are in signoff/pending.
+The same run printed these figures, which no row judges: S22 of the throw in use -12.1 dB at worst (ss_hot), and under a 2 kV human-body strike on ANT at most 8.2 V at the pin, 5.2 V across a MIM and 5.8 V from a gate to its source or drain (doc/esd.rst). The power-down current is almost all leakage of the sequencer's kit cells on VDD12 at 85 C (1632 nA), see doc/failures/seq_leakage_ff_hot.rst. The open items, with their reasons, are in signoff/pending.
 
 ### CI time
 
-The same run took 36 minutes on two cores and 67.7 core-minutes (user and system time of the whole `.ci/run`), within the 100 core-minutes that CI allows. The bench figures below are the CPU time of each bench's processes in that run, read from /proc every 2 s by a short script outside the project, so runs shorter than 2 s are missed. The flow's processes work in the stock flow's own folder, which the sampling did not cover, so its figure is from runs of the bench alone. The rest is the build, the venv, pytest, and the sign-off of sw_core (DRC, LVS, extraction and the core bench).
+The same run took 30 minutes on two cores and 56.4 core-minutes (user and system time of the whole `.ci/run`), within the 100 core-minutes that CI allows. The bench figures below are the CPU time of each bench's processes in that run, read from /proc every 2 s by a short script outside the project, so runs shorter than 2 s are missed (the coil bench's are). The flow's processes work in the stock flow's own folder, which the sampling did not cover, so its figure is from runs of the bench alone. The rest is the build, the venv, pytest, and the sign-off of ant_l and sw_core (DRC, LVS, extraction and their benches).
 
 | bench | runs | core-minutes |
 |---|---|---|
-| system | 12 | 16.8 |
-| current | 2 (to TX at tt, power-down only at ff_hot) | 15.2 |
-| p1db | 4 | 14.5 |
-| ripple | 4 | 5.7 |
+| p1db | 4 | 12.5 |
+| system | 12 | 11.3 |
+| current | 2 (to TX at tt, power-down only at ff_hot) | 10.8 |
+| ripple | 4 | 4.4 |
+| esd (`make esd`, four strikes a corner) | 4 | 3.8 |
 | flow | 1 | about 3 (2.6 to 3.6 alone, not sampled) |
-| detector | 20 | 2.8 |
-| startup | 8 | 2.3 |
-| model | 4 | 1.6 |
-| fault_circuit, fault_circuit_model (sp_tx at four corners each, with the netlist) | 8 | 1.2 |
+| detector | 20 | 2.1 |
+| startup | 8 | 1.4 |
+| model | 4 | 1.2 |
 | sp_tx, sp_rx | 8 | 0.6 |
-| logic, fault_logic, fault_layout, core (sw_core.toml) | | 0.1 |
-| build, venv, pytest and the rest, sampled | | 1.6 |
-| whole `.ci/run` | | 67.7 |
+| fault_circuit, fault_circuit_model (sp_tx at four corners each) | 8 | 0.5 |
+| coil, logic, fault_coil, fault_logic, fault_layout, core | | under 0.1 |
+| build, venv, pytest and the rest | | about 4.8 |
+| whole `.ci/run` | | 56.4 |
 
-The earlier runs and what changed between them are in doc/failures/ci_time.rst: the run of commit cf2ad0e took 129 core-minutes on two cores, mostly in the system bench's analog clock and the current bench's second wake-up.
+The earlier runs and what changed between them are in doc/failures/ci_time.rst.
 
 ## Set-up
 
@@ -85,7 +87,7 @@ The tests alone, once the build exists:
 
     make test
 
-`make test` runs the pytest suite of the measurement code and then `signoff run` on signoff/ant_l.toml (the drawn antenna inductor on its own), on signoff/sw_core.toml (the drawn core on its own) and on signoff/wanswitch.toml (every row of the specification). The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+`make test` runs the pytest suite of the measurement code, then `signoff run` on signoff/ant_l.toml (the drawn antenna inductor on its own), on signoff/sw_core.toml (the drawn core on its own) and on signoff/wanswitch.toml (every row of the specification), and then the esd bench, which no row judges. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## Commands
 
@@ -108,13 +110,14 @@ The tests alone, once the build exists:
 | `make model` | the behavioural model at every corner, or at `CORNER=` alone when it is given: band sweeps (Touchstone, both modes) and a table in build/model or build/model_CORNER (doc/model.rst) |
 | `make sp CORNER=tt MODE=tx VIEW=model` | the model's spot table at 2.402, 2.441 and 2.480 GHz, tagged model |
 | `make twotone` | a two-tone transistor run at tt against the model's IIP3, outside CI (about 2 core-minutes) |
-| `make datasheet` | doc/datasheet.rst and its plots from the sign-off run in build/signoff/wanswitch |
+| `make datasheet` | doc/datasheet.rst and its plots from the sign-off run in build/signoff/wanswitch and the esd run in build/esd |
 | `make em` | EM solve of the drawn ant_l (build/gds/ant_l.gds) and of IHP's measured reference coil in EMerge, in its own venv under build/em, and the fitted subcircuit models/ant_l_em.spice, outside CI (30 minutes on two cores from an empty build/em, 12.7 GiB at most; doc/ant_l_em.rst) |
-| `make test` | pytest, then the whole sign-off of signoff/ant_l.toml, signoff/sw_core.toml and signoff/wanswitch.toml |
+| `make esd` | the esd bench at every corner into build/esd: a 2 kV human-body strike of each polarity on ANT, supplies unpowered and up, and the worst pin, MIM and gate voltages (doc/esd.rst) |
+| `make test` | pytest, then the whole sign-off of signoff/ant_l.toml, signoff/sw_core.toml and signoff/wanswitch.toml, then `make esd` |
 
 CORNER takes the corner names of signoff/wanswitch.limits.toml, and MODE and VIEW the values that each target runs (sp: `tx`, `rx` and `sch`, `ext`, `model`; p1db: `tx` and `sch`, `ext`; ripple: TX mode on the extracted core; wake: both modes on the extracted core). A wrong value stops make before anything is built or run, with a message that names the variable and its allowed values. Each run of sp, p1db, ripple and wake goes to a folder of its own under build/runs (for example build/runs/sp_tx_ss_hot_ext), and make model to build/model or build/model_CORNER. A run replaces the previous results there only when it succeeds, and a failed run is kept beside them with the suffix .failed.
 
-The datasheet (doc/datasheet.rst) is generated by `make datasheet`. No PDF is built, because the machine has no LaTeX engine.
+The datasheet (doc/datasheet.rst) is generated by `make datasheet`; the committed one comes from the fresh-clone run of 82f8e9c above, written by the generator of the commit that it names. No PDF is built, because the machine has no LaTeX engine.
 
 ## Tools
 
