@@ -26,7 +26,7 @@ on device          1 / R                            branch admittance at 10 MHz,
 off device         j w C                            branch admittance at 2.441 GHz, C = Im(y) / w
 DC block           j w C_blk                        branch admittance port to inner node at 2.441 GHz
 node to ground     1 / (R_b + 1 / (j w C_j))        row sum of the nodal admittance at 2.441 GHz
-ant_l              1 / (R_L + j w L + 1/(j w C_c))  ant_l's own one-port at 10 MHz (C_c) and 2.441 GHz
+ant_l, ANT to VSS  1 / (R_L + j w L)                ant_l's own one-port at 2.441 GHz
 ports              50 ohm                           
 ================== ================================ =====================================================
 
@@ -56,7 +56,8 @@ model_sp.sp         the whole circuit (``wanswitch_analog`` with the extracted c
                     sp_rx, sp at 2.441 GHz in TX mode and then in RX mode; also prints ``vb``
 model_core.sp       the core and ant_l alone, gates at VDD33 or 0, ``vb`` held at the whole
                     circuit's value; every RF node held by its own source, one node driven at a
-                    time, short-circuit currents give the nodal admittance at 10 MHz and 2.441 GHz
+                    time, short-circuit currents give the nodal admittance at 10 MHz and 2.441 GHz,
+                    and ant_l on a port of its own gives its impedance
 model_tone.sp       the core and ant_l alone in TX mode, a 2.441 GHz tone into TX stepped 0, 4, 6,
                     8, 10 dBm (available), 50 ohm at ANT and RX, 5 ps step
 =================== ==============================================================================
@@ -67,19 +68,20 @@ because ngspice's sp analysis did not finish with ten or more ports.
 Parameters per corner
 ---------------------
 
-From ``signoff sim signoff/wanswitch.toml model --out /tmp/model/sim -j 2``
-(TX mode; RX mode gives the same values within 0.1 fF and 0.001 ohm):
+From the model bench in the fresh-clone ``.ci/run`` of commit 82f8e9c
+(extracted core, drawn coil; TX mode, RX mode gives the same values within
+0.1 fF and 0.001 ohm):
 
-========= ======= ======== ======== ========= ============== ============== ============== ======== ========== ======
-corner    R_on    C_off    R_on     C_off     ant_n C_j, R_b tx_n C_j, R_b  se_mid C_j,    C_blk    ant_l L,   C_c
+========= ======= ======== ======== ========= ============== ============== ============== ======== ==========
+corner    R_on    C_off    R_on     C_off     ant_n C_j, R_b tx_n C_j, R_b  se_mid C_j,    C_blk    ant_l L,
           series  series   shunt    shunt                                   R_b                     R_L
-          ohm     fF       ohm      fF        fF, ohm        fF, ohm        fF, ohm        pF       nH, ohm    pF
-========= ======= ======== ======== ========= ============== ============== ============== ======== ========== ======
-tt        5.86    46.4     52.7     5.16      454, 3.9       275, 7.7       443, 3.5       25.04    3.57, 4.18 10.21
-ss_hot    8.84    45.1     79.5     5.03      481, 3.7       291, 7.2       471, 3.4       27.54    3.57, 5.06 11.22
-ss_cold   5.99    46.6     53.9     5.19      467, 3.5       284, 6.7       460, 3.4       27.53    3.57, 3.47 11.21
-ff_hot    6.06    45.8     54.5     5.10      442, 4.5       267, 9.6       428, 3.7       22.54    3.57, 5.05 9.20
-========= ======= ======== ======== ========= ============== ============== ============== ======== ========== ======
+          ohm     fF       ohm      fF        fF, ohm        fF, ohm        fF, ohm        pF       nH, ohm
+========= ======= ======== ======== ========= ============== ============== ============== ======== ==========
+tt        5.86    46.4     52.7     5.16      454, 3.9       275, 7.7       443, 3.5       25.04    3.70, 3.76
+ss_hot    8.84    45.1     79.5     5.03      481, 3.7       291, 7.2       471, 3.4       27.54    3.70, 4.29
+ss_cold   5.99    46.6     53.9     5.19      467, 3.5       284, 6.7       460, 3.4       27.53    3.70, 3.46
+ff_hot    6.06    45.8     54.5     5.10      442, 4.5       267, 9.6       428, 3.7       22.54    3.70, 4.29
+========= ======= ======== ======== ========= ============== ============== ============== ======== ==========
 
 The port nodes carry 141 fF of bottom plate at every corner.
 
@@ -94,18 +96,20 @@ everything else. TX and RX modes agree within 0.001 dB.
 ========= ============= ================ ================ =========== =========
 corner    model IL dB   transistors dB   without C_j dB   il_err_db   IIP3 dBm
 ========= ============= ================ ================ =========== =========
-tt        1.159         1.164            1.426            0.005       32.62
-ss_hot    1.561         1.567            1.772            0.005       31.18
-ss_cold   1.114         1.118            1.369            0.004       31.96
-ff_hot    1.270         1.277            1.536            0.008       32.95
+tt        1.107         1.114            1.133            0.007       33.05
+ss_hot    1.476         1.482            1.460            0.007       31.48
+ss_cold   1.113         1.118            1.133            0.005       32.37
+ff_hot    1.165         1.174            1.179            0.009       33.39
 ========= ============= ================ ================ =========== =========
 
 il_err_db is the larger of the TX and RX errors. The specification allows
-0.2 dB. Without the junction admittances the model misses by 0.21 dB at
-ss_hot and 0.26 dB at tt, and in the other direction from the transistors:
-ant_l was tuned against the junction capacitance, so without it the antenna
-node is left off resonance. The body conductance and the resonance are both
-needed to reach the transistors' loss.
+0.2 dB. Without the junction admittances the model reads 0.02 to 0.03 dB
+more loss at three corners and 0.02 dB less at ss_hot. Two effects nearly
+cancel there: the junctions' loss through the body network goes, and the
+antenna node, whose resonance with ant_l counts on the junction
+capacitance, moves off it. With ant_l on the pin side of the ANT block the
+two are about equal. Before the coil was moved they were not, and without
+the junctions the model missed by 0.21 dB at ss_hot and 0.26 dB at tt.
 
 ``make model`` runs the bench at every corner and writes the band sweeps
 (``model_tx_CORNER.s3p``, ``model_rx_CORNER.s3p``) and ``table.txt`` to
@@ -139,19 +143,21 @@ level the drain and source junctions to the grounded body start to conduct,
 and the gain then falls because the swing is clamped, not as a cubic; fits
 that include such steps disagree with each other by several dB. The bench
 prints the levels that it used and the lowest node voltage of each step,
-and fails when fewer than three levels remain. In the runs above every
+and fails when fewer than three levels remain. In the run above every
 corner used 0, 4, 6, 8 and 10 dBm. The closest to the onset was ss_hot at
-10 dBm (lowest node 0.009 V).
+10 dBm (lowest node 0.031 V).
 
-a3/a1 came out between -0.0021 - 0.0064j (ff_hot) and -0.0051 - 0.0088j
-per V squared (ss_hot). The compression point from a3/a1 (21.6 dBm at
-ss_hot, up to 23.3 dBm at ff_hot) is a cubic extrapolation only. The TX
+a3/a1 came out between -0.0022 - 0.0057j (ff_hot) and -0.0051 - 0.0080j
+per V squared (ss_hot). The compression point from a3/a1 (21.8 dBm at
+ss_hot, up to 23.8 dBm at ff_hot) is a cubic extrapolation only. The TX
 P1dB of the switch is set by junction clamping and is the p1db bench's
 figure (see "Settled P1dB").
 
 Two-tone comparison
 -------------------
 
+The comparison below was run before ant_l was drawn and moved to the pin,
+with the lumped coil at ``ant_n``, and has not been repeated since.
 ``make twotone`` runs the model bench at tt and then
 ``python -m wanswitch.twotone`` on the same header and cells: two tones at
 2.431 and 2.451 GHz into TX in TX mode (core and ant_l alone, as in the
@@ -177,23 +183,22 @@ node is at 0.22 V, shows the onset of clamping.
 Bench time
 ----------
 
-The bench took 113 s of user CPU for all four corners in the run above
-(``/usr/bin/time`` around ``signoff sim ... model -j 2``, which includes
-signoff's own extraction of the core), about 28 s a corner. A single corner
-run alone took 37 to 39 s of user CPU, most of it in the tone run.
+In the fresh-clone ``.ci/run`` of commit 82f8e9c the bench's processes
+took 1.2 core-minutes for all four corners, about 17 s a corner, read from
+/proc every 2 s.
 
 Test fault
 ----------
 
-tests/faults/fault_circuit_model.patch enters the width of ant_l's
-cold-end capacitor as 8.2 um in place of 82 um, so the bypass has a tenth of
-its capacitance. The inductor and its bypass then come close to series
-resonance (about 2.7 GHz), which loads the antenna node heavily. On a copy of the project with the patch applied and
-``make netlist`` rerun, ``signoff sim signoff/wanswitch.toml sp_tx --corner
-tt,ss_hot`` gave il_db 13.23 dB at tt and 16.67 dB at ss_hot (S11 -1.25 and
--1.45 dB), so row il_tx fails. The model bench on the same copy found a
-1.12 pF bypass at tt and gave 11.89 dB against the transistors' 11.90 dB at
-2.441 GHz (15.73 against 15.75 dB at ss_hot), with il_err_db 0.011 and
-0.014 dB.
+tests/faults/fault_circuit_model.patch enters the temperature coefficient
+of the metal in the coil's subcircuit as 0.039 in place of 0.0039, so the
+coil's series resistance is about 3.3 times its value at 85 C and the loss
+at the hot corners rises with it, in the model (which takes ant_l's
+impedance from its own run at the corner) as in the transistors. With the
+patch on a copy, ``signoff sim signoff/wanswitch.toml sp_tx --corner
+tt,ss_hot,ss_cold,ff_hot`` (the subcircuit of commit 30fb307, solved with
+its ports at the ends of the stubs) gave il_db 1.14 dB at tt, 1.90 dB at ss_hot,
+1.59 dB at ff_hot and 0.76 dB at ss_cold, where the resistance goes
+negative, so row il_tx fails at ss_hot. In the fresh-clone run of 82f8e9c
+signoff reported the fault caught.
 
-The fresh-clone CI run of commit 18c0d1e on two cores gave the same il_err_db and iip3_dbm at every corner.
