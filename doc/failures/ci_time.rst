@@ -13,6 +13,8 @@ commit     cores          core-min    wall   largest benches, core-minutes
 cf2ad0e    2 (taskset)    129         66 min system 50, current 27, p1db 19, ripple 15
 4252d99    2 (taskset)    64.2        33 min p1db 20, system 15, current 13, ripple 6
 18c0d1e    2 (taskset)    67.7        36 min system 17, current 15, p1db 15, ripple 6, flow 3
+82f8e9c    2 (taskset)    56.4        30 min p1db 12.5, system 11.3, current 10.8, ripple 4.4
+6c28984    2 (taskset)    90.7        48 min not sampled (sign-off's spec check 2467 s of wall time)
 ========== ============== =========== ====== =======================================
 
 The second run carried the drawn core, the settled P1dB and a current bench
@@ -55,3 +57,11 @@ changed.
 
 The run of commit 18c0d1e added the behavioural model, the logic bench, the
 stock flow and two more planted faults, about 7 core-minutes in all.
+
+The run of 6c28984 differs from that of 82f8e9c only in documents and the
+datasheet generator, which CI runs only through pytest. It printed the same
+figures and verdicts, yet took 90.7 core-minutes against 56.4, on a host
+whose processor reports 2.0 GHz. The difference points to the host rather
+than the circuit or the benches, and it leaves about 9 core-minutes of the
+budget on a host of that speed, so any bench added later has to be paid for
+within it.

@@ -75,7 +75,7 @@ The same run took 30 minutes on two cores and 56.4 core-minutes (user and system
 | build, venv, pytest and the rest | | about 4.8 |
 | whole `.ci/run` | | 56.4 |
 
-The earlier runs and what changed between them are in doc/failures/ci_time.rst.
+A later fresh-clone run of 6c28984, which changes only documents and the datasheet generator, printed the same figures and verdicts on a slower host, also on two cores, in 48 minutes and 90.7 core-minutes. Per-bench times were not sampled in that run. The earlier runs and what changed between them are in doc/failures/ci_time.rst.
 
 ## Set-up
 
