@@ -200,5 +200,9 @@ tt,ss_hot,ss_cold,ff_hot`` (the subcircuit of commit 30fb307, solved with
 its ports at the ends of the stubs) gave il_db 1.14 dB at tt, 1.90 dB at ss_hot,
 1.59 dB at ff_hot and 0.76 dB at ss_cold, where the resistance goes
 negative, so row il_tx fails at ss_hot. In the fresh-clone run of 82f8e9c
-signoff reported the fault caught.
+signoff reported the fault caught. The model moves with it: with the patch
+on a scratch clone of 6c28984, ``signoff sim signoff/wanswitch.toml model
+--corner ss_hot`` gave the model's TX loss at 2.441 GHz as 1.879 dB against
+the transistors' 1.887 dB, where the fresh-clone run of 6c28984 without the
+patch gave 1.476 dB and 1.482 dB.
 
