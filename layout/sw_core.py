@@ -10,6 +10,7 @@ FEED_RES = {"w": "0.5u", "l": "6.66u", "b": "0"}
 # a MIM may not exceed 5625 um2 (MIM.g), so 129u x 129u is four units and 82u x 82u two
 BLOCK_CAP = (64.5, 64.5, 2, 2)
 RETURN_CAP = (82.0, 41.0, 1, 2)
+BALANCE_CAP = (6.0, 6.0, 1, 1)
 
 # wiring
 # Metal2 and Metal3 cover only the half of each strip under its own bus, because along the
@@ -223,6 +224,19 @@ def arm(frame, n):
     frame.label("Metal4", f"{n}_se_mid", SERIES_W / 2, (mid_lo + mid_hi) / 2)
     frame.label("Metal4", f"{n}_sh_mid", XS + SHUNT_W / 2, (mid_lo + mid_hi) / 2)
     frame.label("Metal4", f"{n}_ret", XS + SHUNT_W / 2, Y1 + HALF / 2)
+
+    # balancing capacitor over the shunt column, where the midpoint bus meets the throw bus;
+    # the bottom plate reaches the midpoint through a tab below the MIM
+    unit_x, unit_y, columns, rows = BALANCE_CAP
+    balance_x = XS - 3.0 + (SHUNT_W + 3.5 - unit_x) / 2
+    balance_y = mid_hi - 1.5 - unit_y
+    units, (cx1, cy1, cx2, cy2) = cap_block(frame, BALANCE_CAP, balance_x, balance_y)
+    frame.stack("Metal4", "Metal5", cx1, cy1 - 4.0, cx2, cy1 - 0.6)
+
+    # top plate up to the throw node on TopMetal2
+    throw_bottom = Y2 + FINGER - HALF
+    frame.stack("Metal4", "TopMetal2", cx1 + 0.5, throw_bottom + 0.5, cx2 - 0.5, Y2 + FINGER - 0.5)
+    join_plates(frame, units, cx1 + 0.5, cy1, cx2 - 0.5, Y2 + FINGER - 0.5)
 
     # resistors across each device, on its left
     for x0 in (0.0, XS):

@@ -527,3 +527,21 @@ spiceprefix=X}
 C {lab_pin.sym} 350 770 0 0 {name=l83 sig_type=std_logic lab=ant_n}
 C {lab_pin.sym} 350 830 0 0 {name=l84 sig_type=std_logic lab=ant}
 T {25 pF, bottom plate on the port} 290 845 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 700 800 0 0 {name=c_bal_tx
+model=cap_cmim
+w=6e-6
+l=6e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 700 770 0 0 {name=l85 sig_type=std_logic lab=tx_n}
+C {lab_pin.sym} 700 830 0 0 {name=l86 sig_type=std_logic lab=tx_sh_mid}
+T {6u square, 55 fF across the upper shunt device: about the midpoint's own capacitance to vss, so the off stack splits its swing near half} 640 845 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 800 0 0 {name=c_bal_rx
+model=cap_cmim
+w=6e-6
+l=6e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2100 770 0 0 {name=l87 sig_type=std_logic lab=rx_n}
+C {lab_pin.sym} 2100 830 0 0 {name=l88 sig_type=std_logic lab=rx_sh_mid}
+T {55 fF, as above} 2040 845 0 0 0.15 0.15 {}
