@@ -26,6 +26,7 @@ node feeds (ANT, TX, RX)          rhigh 0.5u x 6.66u, 20 kohm    0.5 us with a 2
 shunt return feeds                rhigh 0.5u x 6.66u, 20 kohm    bias of the shunt returns
 DC blocks (ANT, TX, RX)           cap_cmim 129u x 129u, 25 pF    -j2.6 ohm in band, bottom plate on the port
 shunt returns                     cap_cmim 82u x 82u, 10 pF      -j6.5 ohm in band
+balancing capacitor, 1 per arm    cap_cmim 6u x 6u, 55 fF        off shunt stack splits its swing evenly
 ant_l inductor, ANT pin to VSS    w 14u, s 2.1u, d 202.4u, 3 t.  3.7 nH, Q 15.0 at 2.441 GHz, 27 C (EM)
 ================================= ============================== ============================================
 
@@ -138,6 +139,85 @@ ff_hot   1.28, 44.6, -21.8       1.27, 48.0, -19.5
 TX and RX modes agree within 0.01 dB. Isolation is about 3 dB lower on the
 extraction, which adds about 54 fF of drain-source coupling across each
 series device.
+
+Off-stack balancing
+-------------------
+
+An off stack divides its RF voltage by the capacitances around its
+midpoint. The midpoint of a shunt stack carries the junctions of both
+devices and its wiring to VSS, about 55 fF at tt, against about 10 fF of
+drain-source capacitance in each off device. Left alone, the midpoint
+follows the return end and the upper device (``m_tx_sh1`` at ``tx_n``,
+``m_rx_sh1`` at ``rx_n``) takes about 86% of the stack's swing.
+Capacitance across the upper device equal to the midpoint's capacitance
+to VSS makes the two halves equal. Capacitance across the lower device
+would make the split worse.
+
+The value was found with an ideal capacitor across ``m_tx_sh1`` on the
+extracted core of bd30b12 in TX mode, swept in an ac run of the whole
+circuit at 2.441 GHz. The split is even at 55.5 fF at tt and at 59 fF at
+ss_hot. Each arm therefore has one 6 um square cap_cmim (``c_bal_tx``,
+``c_bal_rx``) from the throw node to the shunt midpoint. The kit's model gives it 55.0 fF at cap_typ (1.5 fF/um2
+and 0.04 fF/um of edge) and 60.4 fF at cap_wcs, the capacitor corner of
+ss_hot. It is a single unit, so the schematic gives it exactly as drawn.
+On the extraction of 02ce5f4 the same ac run gives the upper device 49.9%
+of the swing at tt and 49.3% at ss_hot.
+
+The split at +16 dBm was taken from a transient of the whole circuit at
+ss_hot on the extracted core: TX mode, +16 dBm available at 2.441 GHz from
+a 50 ohm source into TX, ANT and RX on 50 ohm, 8 ns from the DC operating
+point with the tone ramped over the first nanosecond, measured over the
+last 8 RF cycles. The deck is a level deck of the p1db bench (``signoff
+sim signoff/wanswitch.toml p1db --corner ss_hot``) run without its initial
+state. The p1db bench finds no settled state at +16 dBm at ss_hot before or
+after the change (that level runs away and the settled P1dB lies between
++15 and +16 dBm), so the operating point stands in for it. The share is
+the drain-source peak-to-peak swing of a device over that of its stack,
+and the gate voltages are the worst over the cycles.
+
+======== ======== ======== ============ ============= =============
+device   commit   share    vds pp V     gate to       gate to
+                                        upper node V  lower node V
+======== ======== ======== ============ ============= =============
+m_tx_sh1 bd30b12  86.5%    3.35         -2.58         -1.24
+m_tx_sh2 bd30b12  13.6%    0.53         -1.21         -1.03
+m_tx_sh1 02ce5f4  49.2%    1.90         -2.38         -1.35
+m_tx_sh2 02ce5f4  50.8%    1.96         -1.84         -1.17
+m_rx_se1 02ce5f4  85.3%    2.67         -2.18         -1.12
+m_rx_se2 02ce5f4  14.7%    0.46         -1.17         -1.03
+======== ======== ======== ============ ============= =============
+
+The TX shunt stack swings 3.87 V peak to peak and the off RX series stack
+(``ant_n`` to ``rx_n``) 3.14 V. The RX series figures of bd30b12 are the
+same within 0.01 V. Started instead from the p1db bench's first estimate
+of the +16 dBm state (``vb`` at 1.19 V), the shares move by less than one
+point and the shunt gate voltages grow by about 0.3 V: ``m_tx_sh1``
+reaches -2.89 V before and -2.69 V after, and ``m_rx_se1`` reaches
+-2.30 V.
+
+The worst gate voltage falls by only 0.2 V. It comes at the positive peak
+of ``tx_n`` (3.1 V), and the off gate, held at 0 V through its resistor
+and loaded by its capacitance to the body, follows only about 45% of its
+channel's swing. The series stacks are left as they are. By the same rule
+they would need about 0.5 pF each, which would load ``ant_n`` and cost
+isolation.
+
+The capacitors load the throw nodes through the off shunt stack. Worst in
+band at ss_hot on the extracted core (``make sp CORNER=ss_hot MODE=tx
+VIEW=ext`` and ``MODE=rx``, which agree within 0.01 dB):
+
+======== ======= ======= ======= =======
+commit   IL dB   iso dB  S11 dB  S22 dB
+======== ======= ======= ======= =======
+bd30b12  1.503   43.78   -16.36  -12.05
+02ce5f4  1.527   43.80   -16.00  -11.70
+======== ======= ======= ======= =======
+
+The loss rises by 0.025 dB and isolation holds. The sign-off of the core
+alone (``signoff run signoff/sw_core.toml``) gives core_iso 44.69 dB at
+bd30b12 and 44.74 dB at 02ce5f4, both at ss_hot. The p1db bench at ss_hot
+prints +15 dBm on both commits, with the settled loss at +15 dBm rising
+from 1.748 to 1.780 dB.
 
 Antenna inductor
 ----------------
