@@ -25,7 +25,7 @@ c_ready ready 0 10f
 
 xdut ant tx rx tx_on rx_on bias_en pre ready vdd33 vdd12 0 wanswitch_analog
 
-.save v(vdd33) v(xdut.en33) v(xdut.xdet.ref_s)
+.save v(vdd33) v(xdut.en33) v(xdut.xdet.ref_s) @n.xdut.xbias.xm_sink.nsg13_hv_pmos[ids]
 
 .control
 tran 5n 8u
@@ -51,5 +51,16 @@ if t_ref <= t_en
 end
 let t_us = (t_ref - t_en) * 1e6
 echo "t_us = $&t_us"
+
+* the sinking path on vb must stay off through the precharge and after it, so that vb and the
+* detector's threshold are those of the string alone
+let sink_na = -1
+meas tran sink_top max @n.xdut.xbias.xm_sink.nsg13_hv_pmos[ids] from=2.05u to=8u
+meas tran sink_bottom min @n.xdut.xbias.xm_sink.nsg13_hv_pmos[ids] from=2.05u to=8u
+let sink_na = 1e9 * abs(sink_top)
+if abs(sink_bottom) > abs(sink_top)
+  let sink_na = 1e9 * abs(sink_bottom)
+end
+echo "sink_na = $&sink_na"
 .endc
 .end

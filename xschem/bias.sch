@@ -836,3 +836,160 @@ C {lab_pin.sym} 1180 1820 0 0 {name=l158 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 1220 1850 0 1 {name=l159 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1220 1820 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {W 40u: about 100 ohm at 2 V drive} 1140 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2200 0 0 {name=m_sink_ref
+l=1u
+w=20u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l401 sig_type=std_logic lab=s19}
+C {lab_pin.sym} -20 2200 0 0 {name=l402 sig_type=std_logic lab=gsink}
+C {lab_pin.sym} 20 2230 0 1 {name=l403 sig_type=std_logic lab=gsink}
+C {lab_pin.sym} 20 2200 0 1 {name=l404 sig_type=std_logic lab=s19}
+T {W/L 20u/1u: replica of m_sink, one unit above the tap} -60 2250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2200 0 0 {name=m_sink
+l=1u
+w=80u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 320 2170 0 1 {name=l405 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 280 2200 0 0 {name=l406 sig_type=std_logic lab=gsink}
+C {lab_pin.sym} 320 2230 0 1 {name=l407 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 2200 0 1 {name=l408 sig_type=std_logic lab=vb}
+T {W/L 80u/1u: 4x the replica, onset 0.1 V above the tap, 4 uA 0.3 V above it at ss_hot} 240 2250 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 600 2200 0 0 {name=r_sink_ref_1
+w=0.5u
+l=200u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 2170 0 1 {name=l409 sig_type=std_logic lab=gsink}
+C {lab_pin.sym} 600 2230 0 1 {name=l410 sig_type=std_logic lab=k1}
+T {unit 200u, 12 in series: 7.7 Mohm, 65 nA} 540 2250 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 750 2200 0 0 {name=r_sink_ref_2
+w=0.5u
+l=200u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 750 2170 0 1 {name=l411 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 750 2230 0 1 {name=l412 sig_type=std_logic lab=k2}
+C {sg13g2_pr/rhigh.sym} 900 2200 0 0 {name=r_sink_ref_3
+w=0.5u
+l=200u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 900 2170 0 1 {name=l413 sig_type=std_logic lab=k2}
+C {lab_pin.sym} 900 2230 0 1 {name=l414 sig_type=std_logic lab=k3}
+C {sg13g2_pr/rhigh.sym} 1050 2200 0 0 {name=r_sink_ref_4
+w=0.5u
+l=200u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1050 2170 0 1 {name=l415 sig_type=std_logic lab=k3}
+C {lab_pin.sym} 1050 2230 0 1 {name=l416 sig_type=std_logic lab=k4}
+C {sg13g2_pr/rhigh.sym} 1200 2200 0 0 {name=r_sink_ref_5
+w=0.5u
+l=200u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1200 2170 0 1 {name=l417 sig_type=std_logic lab=k4}
+C {lab_pin.sym} 1200 2230 0 1 {name=l418 sig_type=std_logic lab=k5}
+C {sg13g2_pr/rhigh.sym} 1350 2200 0 0 {name=r_sink_ref_6
+w=0.5u
+l=200u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1350 2170 0 1 {name=l419 sig_type=std_logic lab=k5}
+C {lab_pin.sym} 1350 2230 0 1 {name=l420 sig_type=std_logic lab=k6}
+C {sg13g2_pr/rhigh.sym} 1500 2200 0 0 {name=r_sink_ref_7
+w=0.5u
+l=200u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1500 2170 0 1 {name=l421 sig_type=std_logic lab=k6}
+C {lab_pin.sym} 1500 2230 0 1 {name=l422 sig_type=std_logic lab=k7}
+C {sg13g2_pr/rhigh.sym} 1650 2200 0 0 {name=r_sink_ref_8
+w=0.5u
+l=200u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1650 2170 0 1 {name=l423 sig_type=std_logic lab=k7}
+C {lab_pin.sym} 1650 2230 0 1 {name=l424 sig_type=std_logic lab=k8}
+C {sg13g2_pr/rhigh.sym} 1800 2200 0 0 {name=r_sink_ref_9
+w=0.5u
+l=200u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1800 2170 0 1 {name=l425 sig_type=std_logic lab=k8}
+C {lab_pin.sym} 1800 2230 0 1 {name=l426 sig_type=std_logic lab=k9}
+C {sg13g2_pr/rhigh.sym} 1950 2200 0 0 {name=r_sink_ref_10
+w=0.5u
+l=200u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1950 2170 0 1 {name=l427 sig_type=std_logic lab=k9}
+C {lab_pin.sym} 1950 2230 0 1 {name=l428 sig_type=std_logic lab=k10}
+C {sg13g2_pr/rhigh.sym} 2100 2200 0 0 {name=r_sink_ref_11
+w=0.5u
+l=200u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2100 2170 0 1 {name=l429 sig_type=std_logic lab=k10}
+C {lab_pin.sym} 2100 2230 0 1 {name=l430 sig_type=std_logic lab=k11}
+C {sg13g2_pr/rhigh.sym} 2250 2200 0 0 {name=r_sink_ref_12
+w=0.5u
+l=200u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2250 2170 0 1 {name=l431 sig_type=std_logic lab=k11}
+C {lab_pin.sym} 2250 2230 0 1 {name=l432 sig_type=std_logic lab=vss}
