@@ -121,7 +121,7 @@ def test_measure_fails_on_a_missing_vector(tmp_path):
         settled.measure(read(tmp_path / "run.raw"), 10, 4)
 
 
-def test_targets_follow_the_network_and_the_spread_of_the_antenna_cluster():
+def test_targets_follow_the_operating_point_and_the_spread_of_the_antenna_cluster():
     start = origin()
     # the bias network's share for each return: 1/6 of the antenna cluster's rise at the TX
     # return, 1/11 at the RX cluster
@@ -131,7 +131,9 @@ def test_targets_follow_the_network_and_the_spread_of_the_antenna_cluster():
         "means": {"vb": 1.0, "ant_n": 0.96, "xcore.tx_n": 1.08, "xcore.tx_ret": 1.0, "xcore.rx_n": 1.0},
         "state": {"vb": 1.0, "ant": 1.0, "tx_ret": 1.0, "rx": 1.0},
     }
-    wanted = settled.targets(start, per_amp, 1e-6, last)
+    # the operating point with 1 uA in place, here the network's response scaled
+    state = {key: start[key] + per_amp[key] * 1e-6 if key in settled.CLUSTERS else start[key] for key in settled.SET}
+    wanted = settled.targets(state, per_amp, last)
     assert wanted["vb"] == pytest.approx(1.306)
     assert wanted["ant"] == pytest.approx(1.312)
     assert wanted["tx_gse2"] == 3.0 and wanted["tx_gsh1"] == 0.0
@@ -189,3 +191,47 @@ def test_losses_or_injections_out_of_order_are_not_a_runaway():
     swapped = RUNAWAY[:4] + [(1.300e-6, 1.703e-6, 3.399), (1.703e-6, 3.116e-6, 2.635)]
     assert not settled.runaway(swapped, 1.571)
     assert not settled.runaway(RUNAWAY[:1], 0.0)
+
+
+def test_a_point_between_settled_levels_is_printed_to_the_quarter_db_below():
+    assert settled.reported(17.37, True, None)[0] == 17.25
+    assert settled.reported(17.0, True, None)[0] == 17.0
+    assert settled.reported(16.99, True, None)[0] == 16.75
+
+
+def test_a_runaway_prints_the_lower_end_and_a_sweep_without_compression_its_ceiling():
+    printed, why = settled.reported(15.0, False, 16)
+    assert printed == 15.0 and "between +15 and +16 dBm" in why
+    printed, why = settled.reported(20.0, False, None)
+    assert printed == 20.0 and "ceiling" in why
+
+
+def test_burst_start_is_settled_less_stepped_loss_where_a_level_settled():
+    stepped = [{"level": level, "pout": level - 1.5 - 0.01 * level} for level in range(0, 17)]
+    found = [dict(step, pout=step["pout"] - (0.2 if step["level"] >= 14 else 0.0)) for step in stepped[:15]]
+    droop = settled.burst_start(found, stepped)
+    assert droop[12] == pytest.approx(0.0)
+    assert droop[14] == pytest.approx(0.2)
+    assert droop[16] is None
+
+
+def test_the_plan_settles_every_second_level_down_from_the_staircase_top():
+    assert settled.plan(12, 2) == [12, 14, 16]
+    assert settled.plan(13, 2) == [14, 16]
+    assert settled.plan(0, 1) == list(range(0, 17))
+
+
+def test_above_the_staircase_the_levels_close_in_once_they_compress():
+    assert settled.next_level(16, 0.1, 2) == 18
+    assert settled.next_level(16, 0.5, 2) == 17
+    assert settled.next_level(19, 0.1, 2) == 20
+    assert settled.next_level(20, 0.1, 2) is None
+
+
+def test_the_first_guess_carries_the_growth_of_the_last_two_settled_levels():
+    found = [{"level": 12, "injection": 0.2e-6}, {"level": 14, "injection": 0.8e-6}]
+    assert settled.first_guess(16, found, None, {}) == pytest.approx(3.2e-6)
+    # growth held to MAX_GROWTH per dB
+    steep = [{"level": 14, "injection": 0.1e-6}, {"level": 15, "injection": 10e-6}]
+    assert settled.first_guess(16, steep, None, {}) == pytest.approx(10e-6 * settled.MAX_GROWTH)
+    assert settled.first_guess(12, [], None, {}) == 0.0

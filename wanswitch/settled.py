@@ -6,6 +6,7 @@ clamping onset too, which make p1db-validate uses to show how little they move.
 """
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -22,6 +23,14 @@ FREQUENCY = 2.441e9
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 LEVELS = tuple(range(0, 17))
+STAIR_TOP = LEVELS[-1]
+CEILING = 20
+# settled levels are 2 dB apart, 1 dB above the staircase once a level compresses by FINE_DB, and
+# the level between two that bracket the 1 dB point is added
+STRIDE = 2
+FINE_DB = 0.4
+RESOLUTION_DB = 0.25
+BURST_LEVELS = (12, 14, 16)
 STEP = "5p"
 
 DECK = Path("benches/p1db.sp")
@@ -78,6 +87,11 @@ NODE_VOLTS = (4e-3, 12e-3)
 JUNCTION_VOLTS = 0.035
 MAX_RUNS = 6
 GROWTH = 10 ** 0.1
+MAX_GROWTH = 10 ** 0.6
+
+# step of the second operating point that gives the network's local response
+SLOPE_AMPS = 0.1e-6
+SLOPE_SHARE = 0.05
 
 
 class BenchError(Exception):
@@ -154,6 +168,7 @@ class Bench:
         self.template = Template(DECK.read_text())
         (self.folder / "top.spice").write_text(flat_top(TOP.read_text()))
         self.runs = 0
+        self.operating_points = 0
         self.nanoseconds = 0.0
 
     def simulate(self, name, envelope, stop_ns, initial="", analyses=()):
@@ -177,18 +192,27 @@ class Bench:
             raise BenchError(f"{name} stopped at {t[-1] * 1e9:.3f} ns of {stop_ns:g} ns, see {name}.log")
         return raw
 
-    def network(self):
-        """Slow nodes without the tone, and their response to 1 uA injected at the antenna node."""
-        analyses = ["op", "write dc0.raw all", "alter iinj dc=1e-6", "op", "write dc1.raw all",
-                    "alter iinj dc=0"]
-        self.simulate("network", "0 0 1n 0", 0.1, analyses=analyses)
+    def operating(self, injection):
+        """Slow nodes without the tone, with injection flowing into the antenna node, and their
+        local response per ampere.
+
+        The bias network holds a sinking path that conducts only above vb's settled value, so it
+        is not linear: the state comes from an operating point with the current in place, and the
+        response from a second one a little above it.
+        """
+        step = max(SLOPE_AMPS, SLOPE_SHARE * abs(injection))
+        name = f"op{self.operating_points:02d}"
+        self.operating_points += 1
+        analyses = [f"alter iinj dc={injection:.6e}", "op", f"write {name}a.raw all",
+                    f"alter iinj dc={injection + step:.6e}", "op", f"write {name}b.raw all", "alter iinj dc=0"]
+        self.simulate(name, "0 0 1n 0", 0.1, analyses=analyses)
         points = []
-        for name in ("dc0", "dc1"):
-            raw = read(self.folder / f"{name}.raw")
+        for part in ("a", "b"):
+            raw = read(self.folder / f"{name}{part}.raw")
             points.append({key: float(raw.real(f"v({node})")[0]) for key, node in SET.items()})
-        origin = points[0]
-        per_amp = {key: (points[1][key] - origin[key]) / 1e-6 for key in SET}
-        return origin, per_amp
+        state = points[0]
+        per_amp = {key: (points[1][key] - state[key]) / step for key in SET}
+        return state, per_amp
 
 
 def measure(raw, level, cycles):
@@ -212,18 +236,19 @@ def measure(raw, level, cycles):
     }
 
 
-def targets(origin, per_amp, injection, found):
-    """Mean of every slow node in the settled state that the injection stands for.
+def targets(state, per_amp, found):
+    """Mean of every slow node in the settled state that an operating point stands for.
 
-    The clusters follow the bias network and the gates their drivers. The tone spreads the
-    means inside the antenna cluster (tx_n sits above ant_n), and each return fed from it
-    through an off stack follows the node that feeds it, by the share of the antenna cluster's
-    rise that the bias network gives the return. Each midpoint sits halfway between its
-    neighbours. The means inside the antenna cluster are taken from the last run, moved with
+    state is the operating point with the injection in place, and per_amp the network's local
+    response to more of it. The clusters and the gates take their operating point. The tone
+    spreads the means inside the antenna cluster (tx_n sits above ant_n), and each return fed
+    from it through an off stack follows the node that feeds it, by the share of the antenna
+    cluster's rise that the bias network gives the return. Each midpoint sits halfway between
+    its neighbours. The means inside the antenna cluster are taken from the last run, moved with
     the cluster.
     """
-    wanted = {key: origin[key] + per_amp[key] * injection for key in CLUSTERS}
-    wanted.update({key: origin[key] for key in GATES})
+    wanted = {key: state[key] for key in CLUSTERS}
+    wanted.update({key: state[key] for key in GATES})
     means = {node: found["means"][node] + wanted["ant"] - found["state"]["ant"] for node in ("xcore.tx_n", "ant_n")}
     for key, node in FED.items():
         share = (per_amp[key] - per_amp["vb"]) / (per_amp["ant"] - per_amp["vb"])
@@ -259,7 +284,7 @@ def staircase(bench):
             for level, stop in zip(LEVELS, edges)]
 
 
-def settle_level(bench, level, origin, per_amp, injection, shift, found, reference_loss):
+def settle_level(bench, level, injection, shift, found, reference_loss):
     """Iterate one level until its slow nodes receive no net mean current.
 
     shift is the rise of each slow node's mean over its starting value that the tone brings,
@@ -269,7 +294,8 @@ def settle_level(bench, level, origin, per_amp, injection, shift, found, referen
     """
     trials, runs, history = [], [], []
     for attempt in range(MAX_RUNS):
-        wanted = targets(origin, per_amp, injection, found)
+        state, per_amp = bench.operating(injection)
+        wanted = targets(state, per_amp, found)
         start = {key: wanted[key] - shift[key] for key in SET}
         initial = ".ic " + " ".join(f"v({SET[key]})={start[key]:.6f}" for key in SET)
         envelope = f"0 0 {RAMP_NS:g}n {p1db.available_peak(level, SOURCE_OHMS):.6f}"
@@ -298,46 +324,112 @@ def settle_level(bench, level, origin, per_amp, injection, shift, found, referen
     raise BenchError(f"{level} dBm did not settle in {MAX_RUNS} runs")
 
 
-def first_guess(step, per_amp, settled):
-    """Injection to start a level from: the level below grown by a dB, or the staircase where
-    the junctions clamp hard."""
-    guess = GROWTH * settled[-1]["injection"] if settled else 0.0
-    if step["rectified"] > CLAMPING_AMPS:
+def plan(first, stride, top=STAIR_TOP):
+    """Levels to settle up to the staircase's top: every stride dB down from it to first."""
+    return list(range(top, first - 1, -stride))[::-1]
+
+
+def next_level(level, compression, stride, ceiling=CEILING):
+    """The level to settle after one above the staircase's top that is still short of 1 dB: a dB
+    up once it compresses by FINE_DB, else stride dB up, and never past the ceiling."""
+    if level >= ceiling:
+        return None
+    return min(level + (1 if compression >= FINE_DB else stride), ceiling)
+
+
+def first_guess(level, settled, step, per_amp):
+    """Injection to start a level from.
+
+    The last two settled levels give the current's growth per dB, which carries on to this
+    level; one settled level grows by GROWTH per dB. Where the staircase clamps hard at this
+    level, its rectified current sets a floor.
+    """
+    iterated = [found for found in settled if found["injection"] > 0]
+    guess = 0.0
+    if iterated:
+        last = iterated[-1]
+        growth = GROWTH
+        if len(iterated) >= 2:
+            before = iterated[-2]
+            growth = (last["injection"] / before["injection"]) ** (1 / (last["level"] - before["level"]))
+            growth = min(max(growth, GROWTH), MAX_GROWTH)
+        guess = last["injection"] * growth ** (level - last["level"])
+    if step is not None and step["rectified"] > CLAMPING_AMPS:
         guess = max(guess, p1db.next_injection([(0.0, step["rectified"])], per_amp["vb"], JUNCTION_VOLTS))
     return guess
 
 
 def sweep(bench, every_level=False):
-    origin, per_amp = bench.network()
+    origin, per_amp = bench.operating(0.0)
     say(f"bias network: vb {origin['vb']:.4f} V, {per_amp['vb'] / 1e3:.0f} kohm to vb and "
-        f"{per_amp['ant'] / 1e3:.0f} kohm to the antenna node from an injection there")
+        f"{per_amp['ant'] / 1e3:.0f} kohm to the antenna node from an injection there, unloaded")
     unsettled = staircase(bench)
-    clamping = [index for index, step in enumerate(unsettled) if step["rectified"] > CLAMPING_AMPS]
-    onset = clamping[0] if clamping else len(unsettled)
-    first = max(onset - BELOW_ONSET, 0)
-    if every_level:
-        first = 0
-    settled, shift, found, beyond = [], None, None, None
+    stepped = {step["level"]: step for step in unsettled}
+    clamping = [step["level"] for step in unsettled if step["rectified"] > CLAMPING_AMPS]
+    onset = clamping[0] if clamping else STAIR_TOP + 1
+    first = 0 if every_level else max(onset - BELOW_ONSET, 0)
+    stride = 1 if every_level else STRIDE
+    settled = [dict(step, injection=0.0, attempt=0) for step in unsettled if step["level"] < first]
     reference_loss = unsettled[0]["level"] - unsettled[0]["pout"]
-    for index, step in enumerate(unsettled):
-        if index < first:
-            settled.append(dict(step, injection=0.0, attempt=0))
-            continue
+    shift, found, beyond = None, None, None
+    queue = plan(first, stride)
+    while queue:
+        level = queue.pop(0)
+        step = stepped.get(level)
         if shift is None:
-            shift = {key: step["state"][key] - origin[key] for key in SET}
             found = step
+            shift = {key: step["state"][key] - origin[key] for key in SET}
         else:
-            shift = {key: GROWTH * value for key, value in shift.items()}
+            shift = {key: GROWTH ** (level - found["level"]) * value for key, value in shift.items()}
+        below = settled[-1]["level"] if settled else None
         try:
-            result, shift = settle_level(bench, step["level"], origin, per_amp, first_guess(step, per_amp, settled),
+            result, shift = settle_level(bench, level, first_guess(level, settled, step, per_amp),
                                          shift, found, reference_loss)
         except Runaway as error:
-            say(f"  {error}, so it compresses by more than 1 dB once settled and the sweep stops")
-            beyond = step["level"]
+            say(f"  {error}, so it compresses by more than 1 dB once settled")
+            beyond = level
+            if below is not None and level - below > 1:
+                queue = [level - 1]
+                continue
             break
         settled.append(result)
         found = result
+        compression = result["level"] - result["pout"] - reference_loss
+        if compression >= 1.0:
+            if below is not None and level - below > 1 and beyond is None:
+                queue = [level - 1]
+                continue
+            break
+        if not queue and level >= STAIR_TOP and (below is None or level > below):
+            following = next_level(level, compression, stride)
+            queue = [] if following is None else [following]
+    settled.sort(key=lambda found: found["level"])
     return {"origin": origin, "per_amp": per_amp, "settled": settled, "unsettled": unsettled, "beyond": beyond}
+
+
+def reported(point, reached, beyond, resolution=RESOLUTION_DB):
+    """The figure to print for the 1 dB point, and why that one.
+
+    A point found between settled levels is printed to the resolution below it; where a level
+    runs away first, the last settled level is the lower end of a bracket; where neither, the
+    sweep's ceiling is printed as such.
+    """
+    if reached:
+        printed = math.floor(point / resolution + 1e-9) * resolution
+        return printed, (f"settled 1 dB point {point:+.3f} dBm, interpolated between settled levels, "
+                         f"printed as {printed:+g} dBm to {resolution:g} dB below it")
+    if beyond is not None:
+        return point, (f"the settled 1 dB point lies between {point:+.0f} and {beyond:+d} dBm, "
+                       f"so the lower end is printed")
+    return point, f"no 1 dB compression up to {point:+.0f} dBm available, so the ceiling is printed"
+
+
+def burst_start(settled, unsettled, levels=BURST_LEVELS):
+    """Settled loss less the loss at the start of a burst (the staircase's), at each level, or
+    None where the sweep stopped below it."""
+    stepped = {step["level"]: step["level"] - step["pout"] for step in unsettled}
+    found = {step["level"]: step["level"] - step["pout"] for step in settled}
+    return {level: found[level] - stepped[level] if level in found else None for level in levels}
 
 
 def main(argv):
@@ -363,19 +455,23 @@ def main(argv):
         print("p1db_dbm = failed")
         return 1
 
-    beyond = record["beyond"]
-    if beyond is not None and not reached:
-        say(f"the settled 1 dB point lies between {point:+.0f} and {beyond:+d} dBm, so the lower end is printed")
-    for step, before in zip(settled, unsettled):
+    printed, why = reported(point, reached, record["beyond"])
+    stepped = {before["level"]: before["level"] - before["pout"] for before in unsettled}
+    for step in settled:
         how = f"settled in {step['attempt']} runs" if step["attempt"] else "below the clamping onset"
-        say(f"{step['level']:2d} dBm: loss {step['level'] - step['pout']:.3f} dB settled, "
-            f"{before['level'] - before['pout']:.3f} dB stepped, rectified {step['rectified'] * 1e6:6.3f} uA, "
-            f"vb {step['means']['vb']:.4f} V, lowest {step['lowest']:.3f} V, {how}")
+        start = f"{stepped[step['level']]:.3f} dB stepped" if step["level"] in stepped else "above the staircase"
+        say(f"{step['level']:2d} dBm: loss {step['level'] - step['pout']:.3f} dB settled, {start}, "
+            f"rectified {step['rectified'] * 1e6:6.3f} uA, vb {step['means']['vb']:.4f} V, "
+            f"lowest {step['lowest']:.3f} V, {how}")
     (Path(folder) / "settled.json").write_text(json.dumps(record, indent=1))
     say(f"{bench.runs} simulations, {bench.nanoseconds:.1f} ns in all")
-    if not reached and beyond is None:
-        say(f"no 1 dB compression up to {point:+.0f} dBm available, so the ceiling is printed")
-    print(f"p1db_dbm = {point:.6g}")
+    say(why)
+    print(f"p1db_dbm = {printed:.6g}")
+    for level, droop in burst_start(settled, unsettled).items():
+        if droop is None:
+            say(f"no settled state at {level} dBm, so its burst-start droop is not printed")
+        else:
+            print(f"droop_{level}_db = {droop:.6g}")
     return 0
 
 
