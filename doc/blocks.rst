@@ -133,12 +133,71 @@ to ``vb``. With ``en_b`` and ``pre_b`` high both strings are off and ``vb``
 discharges to 0 V through the series resistor and the lower part of the main
 string.
 
+A sinking path holds ``vb`` against the current that the switch's junctions
+rectify at large signal (see doc/p1db.rst). ``m_sink`` (hv PMOS, 80/1 um)
+runs from ``vb`` to VSS with its well on ``vb``, and its gate ``gsink`` is
+set by a diode-connected replica ``m_sink_ref`` (20/1 um, well on its
+source) from ``s19``, one string unit above the tap, with about 65 nA drawn
+through twelve rhigh units of 0.5/200 um. The replica tracks the PMOS
+threshold over the corners, so ``m_sink`` carries four times the replica's
+current when ``vb`` is one unit (VDD33/30, about 0.1 V) above the tap and
+about a tenth of it at the tap. Held at the tap it draws 10 to 45 nA,
+which lowers the settled ``vb`` by 2 to 10 mV through the series string,
+and the replica's current lowers the tap by 4 to 13 mV. ``v90`` moves with
+the tap, so the detector's ratio is kept. The precharge string drives
+``vb`` to VDD33/3 through 1.2 kohm, against which the sink's current is
+negligible.
+
+A block deck (the bias block alone, current forced into ``vb``, scratch
+deck outside the repository, schematic of commit 319c764) gave:
+
+.. list-table:: ``vb`` with current forced into it
+   :header-rows: 1
+
+   * - Corner
+     - ``vb``, no current
+     - lowered by the sink path
+     - ``vb`` at 1 uA
+     - ``vb`` at 4 uA
+     - without the sink path at 4 uA
+   * - tt
+     - 1.072 V
+     - 11 mV
+     - 1.230 V
+     - 1.339 V
+     - 2.183 V
+   * - ss_hot
+     - 0.963 V
+     - 16 mV
+     - 1.131 V
+     - 1.258 V
+     - 2.201 V
+   * - ss_cold
+     - 0.977 V
+     - 6 mV
+     - 1.147 V
+     - 1.243 V
+     - 2.184 V
+   * - ff_hot
+     - 1.159 V
+     - 23 mV
+     - 1.300 V
+     - 1.422 V
+     - 2.184 V
+
+The lowering counts both the replica's draw on the string and the sink's
+own current at the tap. The bias block's VDD33 current rises by 0.02 to
+0.08 uA. In the startup bench, which enables the bias with the precharge
+and ends it 2 us later, the sink path carried at most 6 nA at ss_cold and
+78 nA at ff_hot from the enable to 8 us (``sink_na``, one run at each
+corner, commit 319c764).
+
 =========== ========= ==============================================
 port        direction function
 =========== ========= ==============================================
 en_b        input     VDD33 level, low enables the main string
 pre_b       input     VDD33 level, low connects the precharge string
-vb          inout     filtered bias to the switch core and the detector
+vb          inout     filtered bias to the switch core and the detector, held by the sinking path above its settled value
 v90         output    0.9 of the tap, to the detector
 vdd33       supply
 vss         ground

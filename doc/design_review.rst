@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand. A second reading of the plan added cases S1 to S3. The first whole circuit was then read again with its benches rerun at single corners, which gave cases L1 to L8. The second landing, with the core drawn, was read the same way and its README commands were tried from a fresh clone, which gave cases N1 to N9, and a reading of the plan that followed gave M1 to M5 (M1 to M3 concern power-down and large signals, and stand with the work that they change). Every finding below changed the plan or the circuit, and no limit of the specification was eased. The last column gives the status of the current circuit.
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand. A second reading of the plan added cases S1 to S3. The first whole circuit was then read again with its benches rerun at single corners, which gave cases L1 to L8. The second landing, with the core drawn, was read the same way and its README commands were tried from a fresh clone, which gave cases N1 to N9, and a reading of the plan that followed gave M1 to M5 (M1 concerns power-down and stands with that work). The third landing, with the antenna node drawn, gave P1 to P3, and the reading of its plan Q1 to Q5 (Q4 and Q5 concern the drawing of the remaining blocks and stand with that work). N3, N4, M2, M3, P1, Q1 and Q2 concern large signals and are answered by the sinking path on ``vb``, the balanced shunt stacks and the stress bench. Every finding below changed the plan or the circuit, and no limit of the specification was eased. The last column gives the status of the current circuit.
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +169,45 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - A series R-L ladder fitted from DC (the metal's own resistance) to 8 GHz, tc1 on every resistor, oxide and substrate branches, passive at every frequency, as the subcircuit inductor2 that the schematic's device and the extracted view both instantiate; its first lines hold the PCell parameters that it was solved for.
      - coil bench (coil_q at every corner); tests/test_ant_l_em.py (drawn PCell parameters against the subcircuit's, passivity, L and Q as fitted, temperature)
      - met
+   * - N3
+     - Compression is junction rectification into ``vb``, a 306 kohm node with a 30 us time constant. Settled at +16 dBm the loss was 2.255 dB against 1.823 dB stepped, so a burst near that level drooped by about 0.43 dB over its first 100 us, and the printed +16 dBm hid a P1dB near +16.7 dBm.
+     - serious
+     - The sweep goes on past +16 dBm to +20 dBm at most and finds the settled 1 dB point to a quarter dB; the burst-start droop (settled less stepped loss) is printed at +12, +14 and +16 dBm and shown in the datasheet.
+     - p1db at every corner (``p1db_dbm``, ``droop_12_db``, ``droop_14_db``, ``droop_16_db``); tests/test_settled.py
+     - DROOP_STATUS
+   * - N4
+     - The two-device stacks did not share the off-state swing: each midpoint carries both devices' junction capacitance to the grounded body, so the upper device of the off TX shunt stack took 86% of the swing at +16 dBm and reached -3.11 V gate to drain against the process's 3.3 V.
+     - serious
+     - A 6 um square cap_cmim (55 fF) across the upper device of each shunt stack (doc/rf_design.rst); a stress bench of every core device's gate-drain, gate-source and drain-source voltage at +16 dBm into 50 ohm and into a 3:1 mismatch at four phases, with the project's own row on the gate voltage.
+     - stress bench at every corner (row ``stress_gate``); ``signoff run signoff/sw_core.toml``; sp_tx and sp_rx at every corner
+     - STRESS_STATUS
+   * - M2
+     - A stiff ``vb`` sized for the settled 1 uA would have failed, because that current flows only after ``vb`` has risen, and an NMOS follower cannot sink it; the plan then kept ``vb`` passive.
+     - serious
+     - Superseded by P1: ``vb`` is held by a PMOS sinking path that conducts only above its settled value and sinks whatever is rectified, sized from the 2 to 4 uA measured at +16 dBm.
+     - p1db at every corner; startup (``sink_na``)
+     - SINK_STATUS
+   * - M3
+     - Capacitance across the lower device of an off stack makes the split worse (about 92% on the upper device).
+     - serious
+     - The capacitor is across the upper device. The series stacks are not balanced, because the stress bench holds their gate voltage within 3.3 V into 50 ohm.
+     - stress bench; AC split run in doc/rf_design.rst
+     - SPLIT_STATUS
+   * - P1
+     - With the coil on the pin the settled bias ran away at ss_hot at +16 dBm (loss climbing from 1.99 to 3.40 dB over six runs), so the settled P1dB lay between +15 and +16 dBm against the plan's +16 dBm target.
+     - serious
+     - A sinking path on ``vb`` (hv PMOS 80/1 um to VSS, gate from a replica one string unit above the tap); the p1db bench takes each state from an operating point with the injected current in place; a project goal of +16 dBm on the settled P1dB.
+     - p1db at every corner and the goal on ``spec.p1db_tx``; the lever runs at ss_hot in doc/p1db.rst; startup at every corner (``sink_na``); detector
+     - P1_STATUS
+   * - Q1
+     - Raising the RF nodes' bias point does not remove the runaway and fails the loss row (about 1.84 dB at 0.48 VDD33, ss_hot).
+     - serious
+     - Bias point kept at VDD33/3; the lever was not tried.
+     - p1db lever table in doc/p1db.rst
+     - met: the RF nodes sit at the tap, 0.963 V at ss_hot with the sinking path
+   * - Q2
+     - Cutting the series string to stiffen ``vb`` drops the detector threshold to about 38%, and a lower-impedance string costs about 20 uA.
+     - serious
+     - The series string keeps its 20 units; the sinking path stiffens ``vb`` only above its settled value and draws 0.02 to 0.08 uA more from the string.
+     - detector (20 samples at tt), lever table in doc/p1db.rst (threshold at ss_hot 87.59% before, 87.75% after)
+     - DET_STATUS

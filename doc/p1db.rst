@@ -12,7 +12,10 @@ about 208 kohm of rppd, so the time constant of these slow nodes is about
 lose gate drive, and the loss at a level depends on how long the level has
 been applied. The specification's P1dB is the one in the settled state,
 which a direct transient of five time constants would take over 1,000
-core-minutes to reach.
+core-minutes to reach. A sinking path in the bias block (see "Holding the
+antenna cluster") holds ``vb`` once it rises about 0.1 V above its settled
+value, so the settled state stays within a few tenths of a volt of the
+unloaded one.
 
 The p1db bench is a command bench (``python -m wanswitch.settled``) that
 finds the settled state of the slow nodes by iteration from short runs and
@@ -61,24 +64,29 @@ and the bias stay schematic, and the bench reads no net inside them.
 Method
 ------
 
-1. Two operating points without the tone give the state of the slow nodes
-   with no rectified current and its change for 1 uA injected at the
-   antenna node. At ss_hot that is 306 kohm at ``vb`` and 313 kohm at the
-   antenna node.
+1. An operating point without the tone gives the state of the slow nodes
+   with no rectified current. The network is not linear, because the
+   sinking path on ``vb`` conducts only above its settled value, so every
+   state that an injection stands for comes from an operating point with
+   that current injected at the antenna node. A second operating point
+   0.1 uA (or 5%) above it gives the network's local response, which the
+   iteration uses. Unloaded, at ss_hot, that is 254 kohm at ``vb``; with
+   2.3 uA in place it is about 40 kohm.
 2. One staircase run steps the tone from the operating point: 0 dBm for
-   6 ns (ramped over 1 ns), then each further dB for 3.5 ns. Each level
-   gives its stepped loss and its rectified current over the last four
-   cycles of its step. The clamping onset is the first level whose
+   6 ns (ramped over 1 ns), then each further dB to +16 dBm for 3.5 ns.
+   Each level gives its stepped loss and its rectified current over the
+   last four cycles of its step. The clamping onset is the first level whose
    rectified current exceeds 1 uA.
-3. Every level from three below the onset (three below the ceiling where
-   no level clamps) is run alone for 6 ns, the tone ramped over 1 ns. An
-   injection I stands for the settled rectified current: the bias network
-   loaded with I gives the clusters' settled means, the gates settle at the
-   driver's level and the midpoints halfway between their neighbours. Each
-   node is preset to its settled mean less the rise of its mean that the
-   tone brought in the previous run, so that its mean over the tone lands
-   on the settled value. The run gives the rectified current, the loss and
-   every node's mean over its last four cycles.
+3. Levels are settled 2 dB apart, down from +16 dBm to three below the onset
+   (to +14 dBm where no level clamps). Each is run alone for 6 ns, the tone
+   ramped over 1 ns. An injection I stands for the settled rectified
+   current: the operating point with I in place gives the clusters' settled
+   means, the gates settle at the driver's level and the midpoints halfway
+   between their neighbours. Each node is preset to its settled mean less
+   the rise of its mean that the tone brought in the previous run, so that
+   its mean over the tone lands on the settled value. The run gives the
+   rectified current, the loss and every node's mean over its last four
+   cycles.
 4. The level is settled where the rectified current equals I. The next I
    solves a curve through the last run on which the rectified current falls
    e-fold for each 35 mV that the injection lifts ``vb``, and the last two runs
@@ -86,7 +94,8 @@ Method
    the answer, the secant between the bracketing runs serves where the
    curve's guess falls outside. A rectified current of zero or less (no
    junction conducts, and the substrate current of the devices pulls the
-   nodes down) is taken as it is.
+   nodes down) is taken as it is. The first I of a level carries on the
+   growth per dB of the last two settled levels.
 5. The iteration stops when the remaining error of ``vb`` moves the loss
    by under 0.015 dB, on the loss slope of the last two runs (2 dB/V after
    the first), and every preset node lands within 1.5 times that error
@@ -97,13 +106,21 @@ Method
    that of 0 dBm. The lifted bias takes gate drive from the on devices, the
    loss and the swing on the inner nodes grow, and the junctions rectify
    still more, so the settled state lies beyond the last run and
-   compresses by more than 1 dB. The sweep stops there.
-7. The input P1dB is interpolated where the settled loss is 1 dB above
-   that of 0 dBm. Where no settled level reaches it and a level ran away,
-   the 1 dB point lies between the last settled level and that level, and
-   the bench prints the last settled level as its lower end. Where no level
-   reaches it and none ran away, the bench prints the ceiling of +16 dBm.
-   The bench says which case it printed.
+   compresses by more than 1 dB.
+7. Above +16 dBm the sweep goes on 2 dB at a time, or 1 dB once a level
+   compresses by 0.4 dB, up to +20 dBm at most. When a settled level
+   compresses by 1 dB or more, or runs away, 2 dB above the last settled
+   level, the level between them is settled too, and the sweep stops.
+8. The input P1dB is interpolated linearly between the two settled levels
+   around the point where the loss is 1 dB above that of 0 dBm, and printed
+   to 0.25 dB below it. Where a level ran away first, the 1 dB point lies
+   between the last settled level and that level, and the bench prints the
+   last settled level as its lower end. Where no level reaches 1 dB up to
+   +20 dBm, the bench prints that ceiling. The bench says which case it
+   printed.
+9. For each of +12, +14 and +16 dBm the bench prints the burst-start droop
+   (``droop_12_db`` and so on): the settled loss less the stepped loss of the
+   staircase, which is the loss at the start of a burst.
 
 Levels more than three below the onset keep their stepped loss. Iterated
 at ss_hot, those levels settled within 0.002 dB of it (see the
@@ -112,7 +129,87 @@ validation below).
 Every run uses a 5 ps step limit and one ngspice thread. The mean of the
 substrate current, a few uA against some 30 mA of displacement current,
 needs that step: at +16 dBm it agreed within 3% with a 2.5 ps run, while a
-10 ps run read it 30% low.
+10 ps run read it 30% low. It also needs the 6 ns run. From the same preset
+state at +16 dBm, ss_hot (the fourth +16 dBm run of attempt 1 in
+"Holding the antenna cluster"), runs of 4, 4.5 and 6 ns gave the same loss within
+0.003 dB but read 11.0, 7.5 and 2.4 uA of rectified current, because the
+nodes still settling after the ramp carry displacement current into the
+mean.
+
+Holding the antenna cluster
+---------------------------
+
+With ant_l on the pin side and a passive ``vb``, the settled state at ss_hot
+ran away at +16 dBm (doc/failures/p1db_runaway_ss_hot.rst). The loop closes
+through the bias network: a lift of the antenna cluster takes the same
+voltage from the on devices' gate drive, their rising resistance raises the
+swing at ``tx_n``, which rectifies more, and the passive network turns each
+uA into about 0.3 V. The fold is moved by a sinking path on ``vb`` that
+conducts only above its settled value (doc/blocks.rst), which holds the
+cluster with about 40 kohm once it conducts. The RF nodes stay at VDD33/3
+and the series string keeps its 20 units, because a higher bias point costs
+the loss row and a shorter string drops the detector threshold; neither was
+simulated.
+
+Each lever was tried at ss_hot on the p1db bench on the extracted core
+(``signoff sim signoff/wanswitch.toml p1db --corner ss_hot``), one bench at
+one corner. The loss is that of 0 dBm at 2.441 GHz from the same run. The
+detector threshold is one run of the detector bench at ss_hot without
+mismatch (``--samples 0``), and the current is the bias block's own VDD33
+current at ss_hot from an operating point of the block alone; the whole
+circuit's active current at tt is in the Results below.
+
+.. list-table:: levers at ss_hot
+   :header-rows: 1
+
+   * - Attempt
+     - What changed
+     - Settled P1dB
+     - Loss at 0 dBm
+     - Settled loss at +16 dBm
+     - Detector threshold
+     - Bias block current
+   * - 0
+     - none (commit 6c28984, passive ``vb``, its fresh-clone CI run)
+     - between +15 and +16 dBm (runs away at +16)
+     - 1.489 dB
+     - runs away
+     - 87.59%
+     - 8.56 uA
+   * - 1
+     - sinking path, replica resistor drawn as one 0.5/2400 um rhigh, every
+       level from +12 dBm settled (working tree of commit 89e0971 with the
+       bias netlist edited)
+     - +16.73 dBm
+     - 1.480 dB
+     - 1.993 dB, 2.38 uA rectified
+     - 87.75%
+     - 8.60 uA
+   * - 2
+     - attempt 1 and a third 20 kohm rhigh feed from ``vb`` to ``ant_n``,
+       6.7 kohm to the antenna cluster in all
+     - +16.77 dBm
+     - 1.488 dB
+     - 1.992 dB, 2.45 uA
+     - not run (the bias block is that of attempt 1)
+     - 8.60 uA
+   * - 3
+     - attempt 1 with the replica resistor as twelve 0.5/200 um units, the
+       off shunt stacks balanced (doc/rf_design.rst), and levels 2 dB apart
+       (commit beefba8 on the core of 89e0971)
+     - +16.72 dBm, printed +16.5
+     - 1.503 dB
+     - 2.010 dB, 2.32 uA
+     - 87.75% (the bias block of attempt 1)
+     - 8.60 uA
+
+Attempt 1 met the +16 dBm target at ss_hot with no runaway: +16 dBm settles
+0.51 dB above the loss at 0 dBm and +17 dBm 1.18 dB above it. The third
+feed of attempt 2 moved the 1 dB point by 0.04 dB and cost 0.008 dB of loss,
+so it was left out, because ``vb`` itself, not the feeds, carries most of
+the lift (0.24 V of it at +16 dBm against about 25 mV across the feeds).
+Attempt 3 is the circuit as built; its balancing capacitors add 0.023 dB of
+loss at 0 dBm.
 
 Results
 -------

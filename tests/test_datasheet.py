@@ -78,18 +78,33 @@ def p1db_runs(folder, beyond):
     for corner in datasheet.CORNERS:
         run = folder / "spec" / "p1db" / corner
         run.mkdir(parents=True)
-        top = 15 if corner == "ss_hot" and beyond else 16
-        steps = [{"level": level, "pout": level - 1.5} for level in range(0, top + 1)]
-        run.joinpath("settled.json").write_text(
-            datasheet.json.dumps({"settled": steps, "beyond": 16 if corner == "ss_hot" and beyond else None}))
+        top = 15 if corner == "ss_hot" and beyond else 20
+        stepped = [{"level": level, "pout": level - 1.5} for level in range(0, 21)]
+        steps = [dict(step, pout=step["pout"] - 0.01 * max(step["level"] - 11, 0)) for step in stepped[:top + 1]]
+        run.joinpath("settled.json").write_text(datasheet.json.dumps(
+            {"settled": steps, "unsettled": stepped, "beyond": 16 if corner == "ss_hot" and beyond else None}))
 
 
 def test_compression_tells_a_ceiling_from_a_bound(tmp_path):
     p1db_runs(tmp_path, beyond=True)
-    values = [value("p1db_tx", corner, 15.0 if corner == "ss_hot" else 16.0) for corner in datasheet.CORNERS]
+    values = [value("p1db_tx", corner, 15.0 if corner == "ss_hot" else 20.0) for corner in datasheet.CORNERS]
     rows = {row[0]: row for row in datasheet.compression(tmp_path, values)}
     assert rows["ss_hot"][1] == "+15" and "between +15 and +16" in rows["ss_hot"][2]
-    assert rows["tt"][1] == "+16" and "ceiling" in rows["tt"][2]
+    assert rows["tt"][1] == "+20" and "ceiling" in rows["tt"][2]
+    # burst-start droop at +12, +14 and +16 dBm, and none where the sweep stopped below it
+    assert rows["tt"][3:] == ("0.010", "0.030", "0.050")
+    assert rows["ss_hot"][5] == "not settled"
+
+
+def test_compression_names_a_point_that_was_reached(tmp_path):
+    p1db_runs(tmp_path, beyond=False)
+    record = tmp_path / "spec" / "p1db" / "tt" / "settled.json"
+    data = datasheet.json.loads(record.read_text())
+    data["settled"][-1]["pout"] -= 1.0
+    record.write_text(datasheet.json.dumps(data))
+    values = [value("p1db_tx", corner, 19.75 if corner == "tt" else 20.0) for corner in datasheet.CORNERS]
+    rows = {row[0]: row for row in datasheet.compression(tmp_path, values)}
+    assert rows["tt"][1] == "+19.75" and "interpolated" in rows["tt"][2]
 
 
 def test_compression_needs_every_corner(tmp_path):

@@ -128,6 +128,12 @@ def test_next_injection_stays_inside_the_bracket():
     assert next_injection(trials, 306e3, 0.035) == pytest.approx(-0.058e-6 + 0.111 * 0.084e-6 / 0.193, rel=1e-6)
 
 
+def test_next_injection_halves_a_wide_bracket_where_the_secant_creeps():
+    # +18 dBm at tt: the first runs start far below the settled state and read hundreds of uA
+    trials = [(0.844e-6, 590.9e-6), (2.852e-6, 442.2e-6), (23.24e-6, 2.879e-6), (16.24e-6, 1.764e-6)]
+    assert next_injection(trials, 40e3, 0.035) == pytest.approx((2.852e-6 * 16.24e-6) ** 0.5, rel=1e-6)
+
+
 def test_next_injection_refuses_garbled_trials():
     with pytest.raises(ValueError):
         next_injection([], 306e3, 0.035)

@@ -204,6 +204,8 @@ def test_a_runaway_prints_the_lower_end_and_a_sweep_without_compression_its_ceil
     assert printed == 15.0 and "between +15 and +16 dBm" in why
     printed, why = settled.reported(20.0, False, None)
     assert printed == 20.0 and "ceiling" in why
+    printed, why = settled.reported(18.0, False, None, unsettled_above=19)
+    assert printed == 18.0 and "lower bound" in why and "did not settle" in why
 
 
 def test_burst_start_is_settled_less_stepped_loss_where_a_level_settled():
@@ -221,11 +223,16 @@ def test_the_plan_settles_every_second_level_down_from_the_staircase_top():
     assert settled.plan(0, 1) == list(range(0, 17))
 
 
-def test_above_the_staircase_the_levels_close_in_once_they_compress():
-    assert settled.next_level(16, 0.1, 2) == 18
-    assert settled.next_level(16, 0.5, 2) == 17
-    assert settled.next_level(19, 0.1, 2) == 20
-    assert settled.next_level(20, 0.1, 2) is None
+def test_above_the_plan_the_levels_go_up_a_db_at_a_time_to_the_ceiling():
+    assert settled.next_level(16) == 17
+    assert settled.next_level(19) == 20
+    assert settled.next_level(20) is None
+
+
+def test_every_level_that_the_plan_settles_has_a_staircase_step():
+    assert set(settled.plan(0, settled.STRIDE)) <= set(settled.LEVELS)
+    assert settled.PLAN_TOP == settled.LEVELS[-1]
+    assert set(settled.plan(0, 1)) <= set(settled.EVERY_LEVEL)
 
 
 def test_the_first_guess_carries_the_growth_of_the_last_two_settled_levels():

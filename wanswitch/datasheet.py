@@ -20,7 +20,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import sparams  # noqa: E402
+from . import settled, sparams  # noqa: E402
 from .raw import RawError, read  # noqa: E402
 
 LIMITS = Path("signoff/wanswitch.limits.toml")
@@ -230,7 +230,8 @@ def plot_compression(run, output):
 
 
 def compression(run, values):
-    """The printed P1dB at each corner, and what it stands for, from the p1db runs."""
+    """The printed P1dB at each corner, what it stands for, and the burst-start droop at the
+    levels that the p1db bench reports, from the p1db runs."""
     printed = {row["where"]: float(row["value"]) for row in values if row["row"] == "p1db_tx"}
     rows = []
     for corner in CORNERS:
@@ -238,15 +239,27 @@ def compression(run, values):
         if not path.is_file() or corner not in printed:
             raise DatasheetError(f"the p1db run at {corner} left no settled.json or no figure")
         record = json.loads(path.read_text())
-        value, beyond = printed[corner], record.get("beyond")
-        if beyond is not None:
+        if "unsettled" not in record:
+            raise DatasheetError(f"{path} holds no staircase, so the burst-start droop is unknown")
+        value, beyond, steps = printed[corner], record.get("beyond"), record["settled"]
+        small = steps[0]["level"] - steps[0]["pout"]
+        reached = any(step["level"] - step["pout"] - small >= 1.0 for step in steps)
+        if reached:
+            meaning = (f"settled 1 dB compression point, interpolated between settled levels and given "
+                       f"to {settled.RESOLUTION_DB:g} dB below")
+        elif record.get("unsettled_above") is not None:
+            meaning = (f"{record['unsettled_above']:+d} dBm did not settle in the bench's runs and {value:+g} dBm "
+                       f"compresses by less than 1 dB, so the value is a lower bound of the 1 dB point")
+        elif beyond is not None:
             meaning = (f"the bias runs away at {beyond:+d} dBm with more than 1 dB of compression, so the "
                        f"settled 1 dB point lies between {value:+g} and {beyond:+d} dBm and the lower end is given")
-        elif value >= max(step["level"] for step in record["settled"]):
-            meaning = "no 1 dB compression up to the end of the sweep, so the value is the sweep's ceiling"
         else:
-            meaning = "settled 1 dB compression point"
-        rows.append((corner, f"{value:+g}", meaning))
+            meaning = (f"no 1 dB compression up to {value:+g} dBm, the end of the sweep, so the value is "
+                       f"the sweep's ceiling")
+        droop = settled.burst_start(steps, record["unsettled"])
+        rows.append((corner, f"{value:+g}", meaning,
+                     *("not settled" if droop[level] is None else f"{droop[level]:.3f}"
+                       for level in settled.BURST_LEVELS)))
     return rows
 
 
@@ -411,11 +424,14 @@ def write(run):
         "-----------",
         "",
         "Loss from TX to ANT at 2.441 GHz against the available input power, each level in its "
-        "settled bias state, from 0 to +16 dBm.",
+        "settled bias state, up to the settled 1 dB point or +20 dBm. A sinking path holds the "
+        "bias of the RF nodes once the rectified current lifts it. The droop is the settled loss "
+        "less the loss at the start of a burst, which the bias reaches over about 30 us.",
         "",
         f".. image:: {PLOTS['compression'].name}",
         "",
-        table(("corner", "P1dB (dBm)", "meaning"), compressed),
+        table(("corner", "P1dB (dBm)", "meaning",
+               *(f"droop at {level:+d} dBm (dB)" for level in settled.BURST_LEVELS)), compressed),
         "ESD",
         "---",
         "",

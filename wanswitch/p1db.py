@@ -124,6 +124,9 @@ def next_injection(trials, resistance, junction_volts):
         high, high_excess = min(falling)
         if low < high and not (rectified > 0 and low < guess < high):
             guess = low - low_excess * (high - low) / (high_excess - low_excess)
+            # a secant pinned to one end of a wide bracket creeps, so the bracket is halved instead
+            if low > 0 and not 0.1 < np.log(guess / low) / np.log(high / low) < 0.9:
+                guess = np.sqrt(low * high)
     return float(guess)
 
 

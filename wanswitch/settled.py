@@ -23,12 +23,13 @@ FREQUENCY = 2.441e9
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 LEVELS = tuple(range(0, 17))
-STAIR_TOP = LEVELS[-1]
+EVERY_LEVEL = tuple(range(0, 21))
+# levels at or below it are settled every STRIDE dB; above it the sweep goes on as they compress
+PLAN_TOP = 16
 CEILING = 20
-# settled levels are 2 dB apart, 1 dB above the staircase once a level compresses by FINE_DB, and
-# the level between two that bracket the 1 dB point is added
+# settled levels are 2 dB apart up to PLAN_TOP and 1 dB apart above it, and the level between two
+# that bracket the 1 dB point is added
 STRIDE = 2
-FINE_DB = 0.4
 RESOLUTION_DB = 0.25
 BURST_LEVELS = (12, 14, 16)
 STEP = "5p"
@@ -80,12 +81,12 @@ CLAMPING_AMPS = 1e-6
 BELOW_ONSET = 3
 
 # iteration: the bias may stay this far from settled where it moves the loss by LOSS_DB
-LOSS_DB = 0.015
+LOSS_DB = 0.02
 SENSITIVITY_DB_PER_VOLT = 2.0
-TOLERANCE_VOLTS = (2e-3, 15e-3)
-NODE_VOLTS = (4e-3, 12e-3)
+TOLERANCE_VOLTS = (4e-3, 15e-3)
+NODE_VOLTS = (6e-3, 12e-3)
 JUNCTION_VOLTS = 0.035
-MAX_RUNS = 6
+MAX_RUNS = 8
 GROWTH = 10 ** 0.1
 MAX_GROWTH = 10 ** 0.6
 
@@ -96,6 +97,10 @@ SLOPE_SHARE = 0.05
 
 class BenchError(Exception):
     """A simulation that failed or a state that did not settle."""
+
+
+class Unsettled(BenchError):
+    """A level that did not settle in MAX_RUNS runs."""
 
 
 class Runaway(BenchError):
@@ -169,6 +174,7 @@ class Bench:
         (self.folder / "top.spice").write_text(flat_top(TOP.read_text()))
         self.runs = 0
         self.operating_points = 0
+        self.points = {}
         self.nanoseconds = 0.0
 
     def simulate(self, name, envelope, stop_ns, initial="", analyses=()):
@@ -200,6 +206,8 @@ class Bench:
         is not linear: the state comes from an operating point with the current in place, and the
         response from a second one a little above it.
         """
+        if injection in self.points:
+            return self.points[injection]
         step = max(SLOPE_AMPS, SLOPE_SHARE * abs(injection))
         name = f"op{self.operating_points:02d}"
         self.operating_points += 1
@@ -212,6 +220,7 @@ class Bench:
             points.append({key: float(raw.real(f"v({node})")[0]) for key, node in SET.items()})
         state = points[0]
         per_amp = {key: (points[1][key] - state[key]) / step for key in SET}
+        self.points[injection] = state, per_amp
         return state, per_amp
 
 
@@ -269,10 +278,10 @@ class _Slice:
         return self.raw.real(name)[self.keep]
 
 
-def staircase(bench):
+def staircase(bench, levels=LEVELS):
     """Every level from the unloaded bias state, in one run."""
     points, edges, edge = ["0 0"], [], 0.0
-    for index, level in enumerate(LEVELS):
+    for index, level in enumerate(levels):
         peak = p1db.available_peak(level, SOURCE_OHMS)
         rise, length = (RAMP_NS, STAIR_FIRST_NS) if index == 0 else (0.1, STAIR_NS)
         points += [f"{edge + rise:g}n {peak:.6f}", f"{edge + length:g}n {peak:.6f}"]
@@ -281,7 +290,7 @@ def staircase(bench):
     raw = bench.simulate("staircase", " ".join(points), edge)
     t = raw.real("time")
     return [measure(_Slice(raw, t <= stop * 1e-9 * (1 + 1e-9)), level, STAIR_CYCLES)
-            for level, stop in zip(LEVELS, edges)]
+            for level, stop in zip(levels, edges)]
 
 
 def settle_level(bench, level, injection, shift, found, reference_loss):
@@ -309,8 +318,11 @@ def settle_level(bench, level, injection, shift, found, reference_loss):
         following = p1db.next_injection(trials, per_amp["vb"], JUNCTION_VOLTS)
         tolerance = p1db.bias_tolerance(runs, LOSS_DB, SENSITIVITY_DB_PER_VOLT, TOLERANCE_VOLTS)
         node_tolerance = min(max(1.5 * tolerance, NODE_VOLTS[0]), NODE_VOLTS[1])
+        # the network is stiff only once the sinking path conducts, so the bias error is read
+        # between the two operating points and not from the local slope
+        error_volts = abs(bench.operating(following)[0]["vb"] - state["vb"])
         found.update(injection=injection, start=start, attempt=attempt + 1,
-                     error_volts=abs(following - injection) * per_amp["vb"], missed_volts=missed)
+                     error_volts=error_volts, missed_volts=missed)
         say(f"  {level:2d} dBm run {attempt + 1}: injected {injection * 1e6:7.3f} uA, rectified "
             f"{found['rectified'] * 1e6:7.3f} uA, loss {level - found['pout']:.3f} dB, vb {found['means']['vb']:.4f} V, "
             f"bias off by {found['error_volts'] * 1e3:.1f} mV of {tolerance * 1e3:.1f}, {worst} by {missed * 1e3:.1f} mV "
@@ -321,20 +333,17 @@ def settle_level(bench, level, injection, shift, found, reference_loss):
     if runaway(history, reference_loss):
         raise Runaway(f"{level} dBm rectifies more than every injection tried, up to a loss "
                       f"{history[-1][2] - reference_loss:.2f} dB above the small-signal loss")
-    raise BenchError(f"{level} dBm did not settle in {MAX_RUNS} runs")
+    raise Unsettled(f"{level} dBm did not settle in {MAX_RUNS} runs")
 
 
-def plan(first, stride, top=STAIR_TOP):
-    """Levels to settle up to the staircase's top: every stride dB down from it to first."""
+def plan(first, stride, top=PLAN_TOP):
+    """Levels to settle up to PLAN_TOP: every stride dB down from it to first."""
     return list(range(top, first - 1, -stride))[::-1]
 
 
-def next_level(level, compression, stride, ceiling=CEILING):
-    """The level to settle after one above the staircase's top that is still short of 1 dB: a dB
-    up once it compresses by FINE_DB, else stride dB up, and never past the ceiling."""
-    if level >= ceiling:
-        return None
-    return min(level + (1 if compression >= FINE_DB else stride), ceiling)
+def next_level(level, ceiling=CEILING):
+    """The level to settle after one at or above PLAN_TOP that is still short of 1 dB."""
+    return None if level >= ceiling else level + 1
 
 
 def first_guess(level, settled, step, per_amp):
@@ -363,15 +372,15 @@ def sweep(bench, every_level=False):
     origin, per_amp = bench.operating(0.0)
     say(f"bias network: vb {origin['vb']:.4f} V, {per_amp['vb'] / 1e3:.0f} kohm to vb and "
         f"{per_amp['ant'] / 1e3:.0f} kohm to the antenna node from an injection there, unloaded")
-    unsettled = staircase(bench)
+    unsettled = staircase(bench, EVERY_LEVEL if every_level else LEVELS)
     stepped = {step["level"]: step for step in unsettled}
     clamping = [step["level"] for step in unsettled if step["rectified"] > CLAMPING_AMPS]
-    onset = clamping[0] if clamping else STAIR_TOP + 1
+    onset = clamping[0] if clamping else PLAN_TOP + 1
     first = 0 if every_level else max(onset - BELOW_ONSET, 0)
     stride = 1 if every_level else STRIDE
     settled = [dict(step, injection=0.0, attempt=0) for step in unsettled if step["level"] < first]
     reference_loss = unsettled[0]["level"] - unsettled[0]["pout"]
-    shift, found, beyond = None, None, None
+    shift, found, beyond, unsettled_above = None, None, None, None
     queue = plan(first, stride)
     while queue:
         level = queue.pop(0)
@@ -379,12 +388,22 @@ def sweep(bench, every_level=False):
         if shift is None:
             found = step
             shift = {key: step["state"][key] - origin[key] for key in SET}
+        elif step is not None and found["level"] in stepped:
+            # the rise found at the last settled level, plus what the staircase adds between the two
+            shift = {key: value + step["state"][key] - stepped[found["level"]]["state"][key]
+                     for key, value in shift.items()}
         else:
             shift = {key: GROWTH ** (level - found["level"]) * value for key, value in shift.items()}
         below = settled[-1]["level"] if settled else None
         try:
             result, shift = settle_level(bench, level, first_guess(level, settled, step, per_amp),
                                          shift, found, reference_loss)
+        except Unsettled as error:
+            if level <= PLAN_TOP:
+                raise
+            say(f"  {error}, so the sweep stops at the last settled level")
+            unsettled_above = level
+            break
         except Runaway as error:
             say(f"  {error}, so it compresses by more than 1 dB once settled")
             beyond = level
@@ -400,18 +419,20 @@ def sweep(bench, every_level=False):
                 queue = [level - 1]
                 continue
             break
-        if not queue and level >= STAIR_TOP and (below is None or level > below):
-            following = next_level(level, compression, stride)
+        if not queue and level >= PLAN_TOP and (below is None or level > below):
+            following = next_level(level)
             queue = [] if following is None else [following]
     settled.sort(key=lambda found: found["level"])
-    return {"origin": origin, "per_amp": per_amp, "settled": settled, "unsettled": unsettled, "beyond": beyond}
+    return {"origin": origin, "per_amp": per_amp, "settled": settled, "unsettled": unsettled, "beyond": beyond,
+            "unsettled_above": unsettled_above}
 
 
-def reported(point, reached, beyond, resolution=RESOLUTION_DB):
+def reported(point, reached, beyond, resolution=RESOLUTION_DB, unsettled_above=None):
     """The figure to print for the 1 dB point, and why that one.
 
     A point found between settled levels is printed to the resolution below it; where a level
-    runs away first, the last settled level is the lower end of a bracket; where neither, the
+    runs away first, the last settled level is the lower end of a bracket; where a level above
+    PLAN_TOP did not settle, the last settled level is a lower bound; where none of these, the
     sweep's ceiling is printed as such.
     """
     if reached:
@@ -421,6 +442,9 @@ def reported(point, reached, beyond, resolution=RESOLUTION_DB):
     if beyond is not None:
         return point, (f"the settled 1 dB point lies between {point:+.0f} and {beyond:+d} dBm, "
                        f"so the lower end is printed")
+    if unsettled_above is not None:
+        return point, (f"{unsettled_above:+d} dBm did not settle and {point:+.0f} dBm compresses by less "
+                       f"than 1 dB, so {point:+.0f} dBm is printed as a lower bound of the 1 dB point")
     return point, f"no 1 dB compression up to {point:+.0f} dBm available, so the ceiling is printed"
 
 
@@ -455,7 +479,7 @@ def main(argv):
         print("p1db_dbm = failed")
         return 1
 
-    printed, why = reported(point, reached, record["beyond"])
+    printed, why = reported(point, reached, record["beyond"], unsettled_above=record["unsettled_above"])
     stepped = {before["level"]: before["level"] - before["pout"] for before in unsettled}
     for step in settled:
         how = f"settled in {step['attempt']} runs" if step["attempt"] else "below the clamping onset"

@@ -19,3 +19,15 @@ the lower end of the 1 dB point (see "Settled P1dB"). At ss_hot that is
 +15 dBm, where the settled compression is 0.26 dB, against the
 specification's +12 dBm (fresh-clone run of commit 82f8e9c, drawn coil).
 The p1db bench at the other corners still reaches the +16 dBm ceiling.
+
+The fold was moved by holding ``vb`` rather than by reading it. A sinking
+path in the bias block (an hv PMOS from ``vb`` to VSS, biased by a replica
+one string unit above the tap, doc/blocks.rst) conducts only once ``vb``
+rises about 0.1 V above its settled value, and its local resistance at
+2.3 uA is about 40 kohm against the 306 kohm of the passive network. With it
+the p1db bench settles +16 dBm at ss_hot at 1.993 dB with 2.4 uA rectified
+and no runaway, and the settled 1 dB point lies at +16.7 dBm (attempt 1 in
+doc/p1db.rst). The bench itself had to change with it: the old method
+scaled the network's response to 1 uA, which a network with a sinking path
+does not follow, so each state now comes from an operating point with the
+injected current in place.

@@ -99,7 +99,7 @@ The tests alone, once the build exists:
 | `make venv` | the Python environment in .venv from requirements.txt; every target that runs Python makes it first |
 | `make build` | netlists, layout, the d_cosim library of the sequencer and its gate-level netlist |
 | `make sp CORNER=ss_hot MODE=tx VIEW=ext` | runs the .sp bench and prints insertion loss, isolation, S11 and the S22 of the throw in use at 2.402, 2.441 and 2.480 GHz, tagged with the view (`sch` or `ext`) |
-| `make p1db MODE=tx CORNER=tt VIEW=ext` | settled TX compression at 2.441 GHz, every level from 0 to +16 dBm in its settled bias state |
+| `make p1db MODE=tx CORNER=tt VIEW=ext` | settled TX compression at 2.441 GHz: levels 2 dB apart to +16 dBm and 1 dB apart above it, each in its settled bias state, up to the 1 dB point or +20 dBm; the 1 dB point to a quarter dB and the burst-start droop at +12, +14 and +16 dBm |
 | `make p1db-validate` | the settled P1dB at ss_hot against every level iterated and 1000 ns direct runs, outside CI (about 42 core-minutes) |
 | `make ripple CORNER=tt` | puts 20 mV peak at 10 MHz on each supply under a 0 dBm carrier and prints the sidebands |
 | `make wake CORNER=ss_cold` | releases power-down with a 32 MHz bench clock in the system bench and prints the time until insertion loss is within 0.2 dB of its final value, at the corner's VDD33 unless `VDD33=` is given |
