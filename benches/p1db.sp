@@ -1,5 +1,6 @@
-wanswitch p1db: TX mode, 2.441 GHz tone into TX from a given state of the slow bias nodes
-* one run of the p1db command bench (python -m wanswitch.settled), which fills in the marked fields
+wanswitch p1db and stress: TX mode, 2.441 GHz tone into TX from a given state of the slow bias nodes
+* one run of the p1db or stress command bench (python -m wanswitch.settled or wanswitch.stress), which fills in
+* the marked fields
 .include $header
 .include $netlist
 .include top.spice
@@ -28,7 +29,7 @@ vbody core_vss vss 0
 venv env 0 pwl($envelope)
 bpa pa 0 v = v(env) * sin(2 * pi * ftone * time)
 rpa pa tx 50
-rant ant 0 50
+$load
 rrx rx 0 50
 
 * dc only: weighs the bias network in the operating points
@@ -37,6 +38,7 @@ iinj 0 ant_n 0
 $initial
 
 .save v(env) v(ant) v(vb) v(ant_n) v(xcore.tx_n) v(xcore.tx_ret) v(xcore.rx_n) v(xcore.tx_sh_mid) v(xcore.rx_se_mid)
+.save v(xcore.tx_se_mid) v(xcore.rx_sh_mid) v(xcore.rx_ret)
 .save i(vbody) v(xcore.tx_gse1) v(xcore.tx_gse2) v(xcore.tx_gsh1) v(xcore.tx_gsh2)
 .save v(xcore.rx_gse1) v(xcore.rx_gse2) v(xcore.rx_gsh1) v(xcore.rx_gsh2)
 

@@ -38,6 +38,7 @@ STAIR_CYCLES = 4
 RUN_NS = 6.0
 RUN_CYCLES = 4
 RAMP_NS = 1.0
+LOAD = "rant ant 0 50"
 
 # clusters of the bias network: the node that is set, and the probed nodes whose mean stands for
 # the cluster
@@ -133,22 +134,22 @@ def flat_top(text):
     return "\n".join(lines) + "\n"
 
 
-def missing_nets(text):
+def missing_nets(text, probes=PROBES):
     """Inner nets of sw_core that the bench sets or probes and the core's netlist lacks."""
     match = re.search(r"(?ims)^\.subckt\s+sw_core\b(.*?)^\.ends\b", text)
     if not match:
         return ["sw_core"]
     words = set(re.findall(r"[\w\[\]]+", match[1].lower()))
-    inner = [node.split(".", 1)[1] for node in PROBES if node.startswith("xcore.")]
+    inner = [node.split(".", 1)[1] for node in probes if node.startswith("xcore.")]
     return [net for net in inner if net not in words]
 
 
 class Bench:
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, netlist, probes=PROBES):
         self.folder = Path(folder)
         self.header = Path(header)
         self.netlist = Path(netlist)
-        missing = missing_nets(self.netlist.read_text())
+        missing = missing_nets(self.netlist.read_text(), probes)
         if missing:
             raise BenchError(f"the core in {self.netlist} has no net {', '.join(missing)}, which the bench sets")
         self.template = Template(DECK.read_text())
@@ -156,20 +157,27 @@ class Bench:
         self.runs = 0
         self.nanoseconds = 0.0
 
-    def simulate(self, name, envelope, stop_ns, initial="", analyses=()):
+    def simulate(self, name, envelope, stop_ns, initial="", analyses=(), load=LOAD):
+        """One ngspice run: the analyses, then a transient to stop_ns. Without stop_ns the analyses
+        run alone, and one of them writes NAME.raw."""
+        steps = list(analyses)
+        if stop_ns is not None:
+            steps += [f"tran {STEP} {stop_ns:g}n 0 {STEP}", f"write {name}.raw"]
         deck = self.template.substitute(
-            header=self.header, netlist=self.netlist, envelope=envelope, initial=initial,
-            analyses="\n".join(list(analyses) + [f"tran {STEP} {stop_ns:g}n 0 {STEP}", f"write {name}.raw"]))
+            header=self.header, netlist=self.netlist, envelope=envelope, initial=initial, load=load,
+            analyses="\n".join(steps))
         (self.folder / f"{name}.sp").write_text(deck)
         with open(self.folder / f"{name}.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log,
                                   stderr=subprocess.STDOUT)
         self.runs += 1
-        self.nanoseconds += stop_ns
+        self.nanoseconds += stop_ns or 0.0
         if done.returncode != 0:
             raise BenchError(f"ngspice failed on {name}.sp (exit {done.returncode}), see {name}.log")
         try:
             raw = read(self.folder / f"{name}.raw")
+            if stop_ns is None:
+                return raw
             t = raw.real("time")
         except RawError as error:
             raise BenchError(str(error)) from error
@@ -191,23 +199,32 @@ class Bench:
         return origin, per_amp
 
 
+def slow_state(values):
+    """Each key of SET from the values of the probed nodes."""
+    state = {key: sum(weight * values[node] for node, weight in probes.items())
+             for key, (_, probes) in CLUSTERS.items()}
+    state.update({key: values[node] for key, (node, _) in MIDPOINTS.items()})
+    state.update({key: values[node] for key, node in GATES.items()})
+    return state
+
+
+def initial_conditions(start):
+    return ".ic " + " ".join(f"v({SET[key]})={start[key]:.6f}" for key in SET)
+
+
 def measure(raw, level, cycles):
     """Loss, rectified current and slow-node means over the last whole cycles of a run."""
     t = raw.real("time")
     start, stop = p1db.last_cycles(t, FREQUENCY, cycles)
     _, amplitudes, _ = fit(t, raw.real("v(ant)"), [FREQUENCY, 2 * FREQUENCY, 3 * FREQUENCY], start, stop)
     means = {node: p1db.mean(t, raw.real(f"v({node})"), start, stop) for node in PROBES}
-    state = {key: sum(weight * means[node] for node, weight in probes.items())
-             for key, (_, probes) in CLUSTERS.items()}
-    state.update({key: means[node] for key, (node, _) in MIDPOINTS.items()})
-    state.update({key: means[node] for key, node in GATES.items()})
     inside = (t >= start) & (t <= stop)
     return {
         "level": level,
         "pout": power_dbm(amplitudes[FREQUENCY], LOAD_OHMS),
         "rectified": -p1db.mean(t, raw.real("i(vbody)"), start, stop),
         "means": means,
-        "state": state,
+        "state": slow_state(means),
         "lowest": float(min(raw.real("v(xcore.tx_n)")[inside].min(), raw.real("v(ant_n)")[inside].min())),
     }
 
@@ -271,7 +288,7 @@ def settle_level(bench, level, origin, per_amp, injection, shift, found, referen
     for attempt in range(MAX_RUNS):
         wanted = targets(origin, per_amp, injection, found)
         start = {key: wanted[key] - shift[key] for key in SET}
-        initial = ".ic " + " ".join(f"v({SET[key]})={start[key]:.6f}" for key in SET)
+        initial = initial_conditions(start)
         envelope = f"0 0 {RAMP_NS:g}n {p1db.available_peak(level, SOURCE_OHMS):.6f}"
         found = measure(bench.simulate(f"level{level:02d}_{attempt}", envelope, RUN_NS, initial), level, RUN_CYCLES)
         moved = {key: found["state"][key] - start[key] for key in SET}
