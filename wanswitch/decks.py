@@ -1,6 +1,9 @@
 """Pieces that the command benches share when they write and read their own decks."""
 
+import math
+import os
 import re
+import sys
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -21,3 +24,29 @@ def top_subckt(text):
     if not match:
         raise DeckError("the top netlist holds no wanswitch_analog")
     return match[0]
+
+
+def signoff_run(name, run, errors):
+    """run(folder, header, netlist) in signoff's environment; None, with the reason on stderr,
+    where the environment is incomplete or run raises one of errors."""
+    try:
+        return run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    except KeyError as error:
+        print(f"{name}: {error.args[0]} is not set", file=sys.stderr)
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+    return None
+
+
+def report(names, figures):
+    """Prints each figure as name = value, or failed where it has none or it is not finite;
+    returns the exit status."""
+    status = 0
+    for name in names:
+        value = (figures or {}).get(name)
+        if value is None or not math.isfinite(value):
+            print(f"{name} = failed")
+            status = 1
+        else:
+            print(f"{name} = {value:.6g}")
+    return status

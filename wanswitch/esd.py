@@ -5,7 +5,6 @@ Run by signoff as `python -m wanswitch.esd` in the project's root, with SIGNOFF_
 SIGNOFF_NETLIST and SIGNOFF_DIR set.
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -14,7 +13,7 @@ from string import Template
 
 import numpy as np
 
-from .decks import DeckError, say, top_subckt
+from .decks import DeckError, report, say, signoff_run, top_subckt
 from .raw import RawError, read
 
 DECK = Path("benches/esd.sp")
@@ -147,21 +146,8 @@ def main(argv):
     if argv:
         print("usage: python -m wanswitch.esd", file=sys.stderr)
         return 2
-    try:
-        figures = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        print(f"wanswitch.esd: {error.args[0]} is not set", file=sys.stderr)
-        figures = None
-    except (BenchError, DeckError, RawError, OSError, ValueError) as error:
-        print(f"wanswitch.esd: {error}", file=sys.stderr)
-        figures = None
-    if figures is None:
-        for name in FIGURES:
-            print(f"{name} = failed")
-        return 1
-    for name in FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
-    return 0
+    errors = (BenchError, DeckError, RawError, OSError, ValueError)
+    return report(FIGURES, signoff_run("wanswitch.esd", run, errors))
 
 
 if __name__ == "__main__":
