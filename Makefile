@@ -69,13 +69,15 @@ CORNER ?= tt
 MODE ?= tx
 VIEW ?= sch
 
-# the modes and views of each target; ripple and wake check MODE and VIEW only when given
+# the modes and views of each target; ripple, stress and wake check MODE and VIEW only when given
 MODES_sp := tx rx
 VIEWS_sp := sch ext model
 MODES_p1db := tx
 VIEWS_p1db := sch ext
 MODES_ripple := tx
 VIEWS_ripple := ext
+MODES_stress := tx
+VIEWS_stress := ext
 MODES_wake :=
 VIEWS_wake := ext
 
@@ -86,7 +88,7 @@ allowed = $(if $(2),$(1) is one of: $(2),make $(3) takes no $(1))
 choose = $(if $(and $(filter 1,$(words $($(2)))),$(filter $(3),$($(2)))),,$(call refuse,$(1),$(2)=$($(2)) is not allowed$(comma) $(call allowed,$(2),$(3),$(1))))
 
 ifeq ($(strip $(CORNERS)),)
-  ifneq ($(filter sp p1db ripple wake model,$(MAKECMDGOALS)),)
+  ifneq ($(filter sp p1db ripple stress wake model,$(MAKECMDGOALS)),)
     $(error make: no corner names could be read from $(LIMITS))
   endif
 endif
@@ -97,7 +99,7 @@ $(if $(or $(filter sp p1db,$(1)),$(call given,MODE)),$(call choose,$(1),MODE,$(M
 $(if $(or $(filter sp p1db,$(1)),$(call given,VIEW)),$(call choose,$(1),VIEW,$(VIEWS_$(1))))
 endef
 
-$(foreach target,sp p1db ripple wake,$(if $(filter $(target),$(MAKECMDGOALS)),$(eval $(call check_target,$(target)))))
+$(foreach target,sp p1db ripple stress wake,$(if $(filter $(target),$(MAKECMDGOALS)),$(eval $(call check_target,$(target)))))
 
 .PHONY: sp p1db ripple
 sp: $(VENV_READY) netlist
@@ -127,6 +129,12 @@ p1db-validate: $(VENV_READY) netlist
 ripple: $(VENV_READY) netlist
 	$(PYTHON) -m wanswitch.rundir $(RUNS)/ripple_$(CORNER) \
 	  'signoff sim signoff/wanswitch.toml ripple --corner $(CORNER) --out "$$RUN"'
+
+# worst device voltages at +16 dBm, ANT into 50 ohm and a 3:1 mismatch (doc/stress.rst)
+.PHONY: stress
+stress: $(VENV_READY) netlist
+	$(PYTHON) -m wanswitch.rundir $(RUNS)/stress_$(CORNER) \
+	  'signoff sim signoff/wanswitch.toml stress --corner $(CORNER) --out "$$RUN"'
 
 # wake-up from a power-down release, at the corner's own VDD33 unless VDD33 is given
 corner_vdd = $(shell awk -v corner='$(1)' '/^\[/ { inside = ($$0 == "[[corner]]"); name = "" } inside && $$1 == "name" { gsub(/"/, "", $$3); name = $$3 } inside && $$1 == "vdd" && name == corner { print $$3 }' $(LIMITS))

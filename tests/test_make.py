@@ -23,7 +23,7 @@ exit 1
 # the folders that the targets write, or wrote before each run had its own
 RESULTS = [
     "build/runs/sp_tx_tt_sch", "build/runs/sp_tx_tt_ext", "build/runs/p1db_tt_sch", "build/runs/ripple_tt",
-    "build/runs/wake_tt_3.3", "build/model", "build/model_tt", "build/signoff/wanswitch.sim.sp_tx",
+    "build/runs/wake_tt_3.3", "build/runs/stress_tt", "build/model", "build/model_tt", "build/signoff/wanswitch.sim.sp_tx",
     "build/signoff/wanswitch.sim.ripple", "build/signoff/wanswitch.sim.system", "build/p1db_tt_sch",
 ]
 
@@ -70,6 +70,7 @@ def venv(project):
 @pytest.mark.parametrize("target, given, variable, allowed", [
     ("sp", ["CORNER=nokit"], "CORNER=nokit", CORNERS),
     ("ripple", ["CORNER=nokit"], "CORNER=nokit", CORNERS),
+    ("stress", ["CORNER=nokit"], "CORNER=nokit", CORNERS),
     ("wake", ["CORNER=nokit"], "CORNER=nokit", CORNERS),
     ("p1db", ["CORNER=nokit"], "CORNER=nokit", CORNERS),
     ("model", ["CORNER=nokit"], "CORNER=nokit", CORNERS),
@@ -79,6 +80,8 @@ def venv(project):
     ("sp", ["VIEW=layout"], "VIEW=layout", "sch ext model"),
     ("p1db", ["VIEW=model"], "VIEW=model", "sch ext"),
     ("ripple", ["VIEW=sch"], "VIEW=sch", "VIEW is one of: ext"),
+    ("stress", ["VIEW=sch"], "VIEW=sch", "VIEW is one of: ext"),
+    ("stress", ["MODE=rx"], "MODE=rx", "MODE is one of: tx"),
     ("model", ["VIEW=ext"], "VIEW=ext", "takes no VIEW"),
     ("wake", ["VDD33=3,3"], "VDD33=3,3", "number"),
 ])
@@ -142,6 +145,9 @@ def test_each_run_names_a_folder_of_its_own(tree):
     done = make(project, tools, "sp", "CORNER=ss_hot", "MODE=rx", "VIEW=ext", dry=True)
     assert done.returncode == 0, done.stderr
     assert "wanswitch.rundir build/runs/sp_rx_ss_hot_ext" in done.stdout
+    done = make(project, tools, "stress", "CORNER=ss_hot", dry=True)
+    assert "wanswitch.rundir build/runs/stress_ss_hot" in done.stdout
+    assert "signoff sim signoff/wanswitch.toml stress --corner ss_hot --out" in done.stdout
     done = make(project, tools, "wake", "CORNER=ff_hot", dry=True)
     assert "wanswitch.rundir build/runs/wake_ff_hot_3.6" in done.stdout
     assert "--at vdd=3.6" in done.stdout
