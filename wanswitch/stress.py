@@ -28,8 +28,9 @@ GATE_RATING = esd.GATE_RATING
 # survival search at the worst phase, 1 dB a step below LEVEL_DBM
 MAX_STEPS = 6
 
+# the cycle right after the ramp carries the jump of the means, so it is left out
 CYCLES = 3
-STOP_NS = round(settled.RAMP_NS + CYCLES / settled.FREQUENCY * 1e9, 3)
+STOP_NS = round(settled.RAMP_NS + (CYCLES + 1) / settled.FREQUENCY * 1e9, 3)
 
 # stack devices as (drain, gate, source), the drain on the RF side as the schematic draws it
 DEVICES = {
@@ -196,11 +197,11 @@ def fifty_ohm(bench, origin, guess):
     show(f"50 ohm, +{LEVEL_DBM} dBm, from the operating point without the tone, loss "
          f"{LEVEL_DBM - first['pout']:.3f} dB", first)
 
-    # right after the ramp the mean substrate current is mostly the DC blocks charging through the
+    # so soon after the ramp the mean substrate current is mostly the DC blocks charging through the
     # clamping junctions, far above the current at which the slow nodes settle. The injection is
     # therefore the p1db bench's first guess from it, with the antenna cluster's own lift per ampere.
     per_amp = (slow_nodes(read(bench.folder / "unit.raw"))["ant"] - origin["ant"]) / 1e-6
-    injection = p1db.next_injection([(0.0, first["rectified"])], per_amp, settled.JUNCTION_VOLTS)
+    injection = max(p1db.next_injection([(0.0, first["rectified"])], per_amp, settled.JUNCTION_VOLTS), 0.0)
     lifted = lifted_state(bench, injection, guess)
 
     start = {key: lifted[key] - (first["state"][key] - origin[key]) for key in settled.SET}
