@@ -138,6 +138,17 @@ def test_the_survival_search_stops_after_its_steps():
     assert asked == [16, 15, 14, 13]
 
 
+def test_the_nodeset_holds_the_nodes_alone():
+    text = ("ant_n = 9.7852662534e-01\nvdd33#branch = -1.01e-05\n"
+            "v(n.xcore.x2.nsg13_hv_nmos#gp) = 3.0e+00\nxok.stack1 = 2.34211\n")
+    assert stress.nodeset(text) == ".nodeset v(ant_n)=0.978527 v(xok.stack1)=2.34211"
+
+
+def test_an_operating_point_without_nodes_fails():
+    with pytest.raises(stress.BenchError):
+        stress.nodeset("Error: no such vector\n")
+
+
 def core(devices=stress.DEVICES):
     lines = [".subckt sw_core ant ant_n tx rx g_tx_se g_tx_sh g_rx_se g_rx_sh vb vss"]
     for number, (drain, gate, source) in enumerate(devices.values()):

@@ -7,13 +7,14 @@ SIGNOFF_NETLIST and SIGNOFF_DIR set.
 
 import cmath
 import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import esd, p1db, settled
-from .decks import report, say, signoff_run
+from .decks import NUMBER, report, say, signoff_run
 from .raw import RawError, read
 from .tones import FitError
 
@@ -163,13 +164,24 @@ def slow_nodes(raw):
     return settled.slow_state({node: float(raw.real(f"v({node})")[0]) for node in settled.PROBES})
 
 
+def nodeset(text):
+    """A .nodeset from ngspice's print of an operating point, without branch currents and the
+    devices' internal nodes (both named with #)."""
+    nodes = re.findall(rf"(?m)^([^\s#]+) = ({NUMBER})$", text)
+    if not nodes:
+        raise BenchError("the operating point holds no node voltage")
+    return ".nodeset " + " ".join(f"v({name})={float(value):.6g}" for name, value in nodes)
+
+
 def rest(bench):
-    """The operating point without the tone: its slow nodes, and a .nodeset of every node but the
-    devices' own internal ones, from which each later operating point converges in tens of
-    iterations instead of hundreds."""
-    raw = bench.simulate("rest", "0 0 1n 0", None, analyses=["save all", "op", "write rest.raw all"])
-    nodes = [name for name in raw.names if name.startswith("v(") and "#" not in name]
-    return slow_nodes(raw), ".nodeset " + " ".join(f"{name}={float(raw.real(name)[0]):.6g}" for name in nodes)
+    """The operating point without the tone: its slow nodes, and a .nodeset of it from which each
+    later operating point converges in tens of iterations instead of hundreds."""
+    probes = " ".join(f"v({node})" for node in settled.PROBES)
+    raw = bench.simulate("rest", "0 0 1n 0", None,
+                         analyses=["save all", "op", "print all > rest.txt", f"write rest.raw {probes}"])
+
+    # printed rather than read from a raw file, which holds thousands of internal nodes
+    return slow_nodes(raw), nodeset((bench.folder / "rest.txt").read_text())
 
 
 def lifted_state(bench, injection, guess):
