@@ -175,14 +175,14 @@ def figure_lines(text):
 
 
 def test_a_figure_that_is_missing_or_not_finite_prints_failed(capsys):
-    figures = {"vg_max_v": 2.83, "vds_max_v": float("nan"), "mismatch_vg_max_v": 3.07,
+    figures = {"burst_vg_max_v": 2.83, "burst_vds_max_v": float("nan"), "mismatch_vg_max_v": 3.07,
                "mismatch_vds_max_v": 2.42, "mismatch_survive_dbm": None}
     assert report(stress.FIGURES, figures) == 1
     printed = figure_lines(capsys.readouterr().out)
     assert list(printed) == list(stress.FIGURES)
-    assert printed["vds_max_v"] == printed["mismatch_survive_dbm"] == "failed"
-    assert not re.fullmatch(NUMBER, printed["vds_max_v"])
-    assert re.fullmatch(NUMBER, printed["vg_max_v"]) and float(printed["vg_max_v"]) == 2.83
+    assert printed["burst_vds_max_v"] == printed["mismatch_survive_dbm"] == "failed"
+    assert not re.fullmatch(NUMBER, printed["burst_vds_max_v"])
+    assert re.fullmatch(NUMBER, printed["burst_vg_max_v"]) and float(printed["burst_vg_max_v"]) == 2.83
 
 
 def test_every_figure_prints_a_number_when_all_are_found(capsys):
@@ -198,3 +198,15 @@ def test_the_bench_fails_without_its_environment():
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 1
     assert all(f"{name} = failed" in done.stdout for name in stress.FIGURES)
+
+
+def test_the_settled_case_reads_the_last_run_of_the_p1db_bench_at_16_dbm(tmp_path):
+    t = np.linspace(0, settled.RUN_NS * 1e-9, 1201)
+    vectors = {f"v({stress.probe(net)})": voltage for net, voltage in waveforms(t).items()}
+    rawcases.write_tran(tmp_path / "level16_2.raw", t, vectors)
+    step = {"level": 16, "attempt": 3, "rectified": 2.3e-6, "state": {"ant": 1.23, "vb": 1.20}}
+    figures = settled.settled_stress(tmp_path, {"settled": [step]})
+    assert figures["vg_max_v"] == pytest.approx(2.8, abs=1e-2)
+    assert figures["vds_max_v"] == pytest.approx(1.7, abs=1e-2)
+    # +16 dBm ran away or stayed below the onset, so no settled run gives the voltages
+    assert settled.settled_stress(tmp_path, {"settled": [dict(step, level=15)]}) is None

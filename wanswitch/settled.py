@@ -22,7 +22,10 @@ from .tones import FitError, fit, power_dbm
 FREQUENCY = 2.441e9
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
-LEVELS = tuple(range(0, 17))
+# staircase levels: 2 dB apart far below the clamping onset, then every dB from ONSET_FROM - 1
+LEVELS = (0, 2, 4, 6, 8) + tuple(range(10, 17))
+# a 2 dB step reads the substrate current high, so the onset is looked for from here on
+ONSET_FROM = 11
 EVERY_LEVEL = tuple(range(0, 21))
 # levels at or below it are settled every STRIDE dB; above it the sweep goes on as they compress
 PLAN_TOP = 16
@@ -32,6 +35,8 @@ CEILING = 20
 STRIDE = 2
 RESOLUTION_DB = 0.25
 BURST_LEVELS = (12, 14, 16)
+# level of the settled device voltages, into 50 ohm
+STRESS_LEVEL = 16
 STEP = "5p"
 
 DECK = Path("benches/p1db.sp")
@@ -83,6 +88,8 @@ BELOW_ONSET = 3
 
 # iteration: the bias may stay this far from settled where it moves the loss by LOSS_DB
 LOSS_DB = 0.02
+# above PLAN_TOP the levels only place the 1 dB point, to a quarter dB
+LOSS_ABOVE_DB = 0.04
 SENSITIVITY_DB_PER_VOLT = 2.0
 TOLERANCE_VOLTS = (4e-3, 15e-3)
 NODE_VOLTS = (6e-3, 12e-3)
@@ -176,6 +183,7 @@ class Bench:
         self.runs = 0
         self.operating_points = 0
         self.points = {}
+        self.nodeset = None
         self.nanoseconds = 0.0
 
     def simulate(self, name, envelope, stop_ns, initial="", analyses=(), load=LOAD):
@@ -219,11 +227,19 @@ class Bench:
         step = max(SLOPE_AMPS, SLOPE_SHARE * abs(injection))
         name = f"op{self.operating_points:02d}"
         self.operating_points += 1
-        analyses = [f"alter iinj dc={injection:.6e}", "op", f"write {name}a.raw all",
-                    f"alter iinj dc={injection + step:.6e}", "op", f"write {name}b.raw all", "alter iinj dc=0"]
-        self.simulate(name, "0 0 1n 0", 0.1, analyses=analyses)
+        nodes = " ".join(dict.fromkeys(f"v({node})" for node in SET.values()))
+        analyses = [f"alter iinj dc={injection:.6e}", "op", f"write {name}.raw {nodes}",
+                    f"alter iinj dc={injection + step:.6e}", "op", f"write {name}b.raw {nodes}"]
+        if self.nodeset is None:
+            analyses[1:1] = ["save all", "op", f"print all > {name}.txt"]
+        self.simulate(name, "0 0 1n 0", None, initial=self.nodeset or "", analyses=analyses)
+        if self.nodeset is None:
+            # later operating points start from this one, which saves most of their iterations
+            from .stress import nodeset
+
+            self.nodeset = nodeset((self.folder / f"{name}.txt").read_text())
         points = []
-        for part in ("a", "b"):
+        for part in ("", "b"):
             raw = read(self.folder / f"{name}{part}.raw")
             points.append({key: float(raw.real(f"v({node})")[0]) for key, node in SET.items()})
         state = points[0]
@@ -310,7 +326,7 @@ def staircase(bench, levels=LEVELS):
             for level, stop in zip(levels, edges)]
 
 
-def settle_level(bench, level, injection, shift, found, reference_loss):
+def settle_level(bench, level, injection, shift, found, reference_loss, loss_db=LOSS_DB):
     """Iterate one level until its slow nodes receive no net mean current.
 
     shift is the rise of each slow node's mean over its starting value that the tone brings,
@@ -333,7 +349,7 @@ def settle_level(bench, level, injection, shift, found, reference_loss):
         runs.append((found["means"]["vb"], level - found["pout"]))
         history.append((injection, found["rectified"], level - found["pout"]))
         following = p1db.next_injection(trials, per_amp["vb"], JUNCTION_VOLTS)
-        tolerance = p1db.bias_tolerance(runs, LOSS_DB, SENSITIVITY_DB_PER_VOLT, TOLERANCE_VOLTS)
+        tolerance = p1db.bias_tolerance(runs, loss_db, SENSITIVITY_DB_PER_VOLT, TOLERANCE_VOLTS)
         node_tolerance = min(max(1.5 * tolerance, NODE_VOLTS[0]), NODE_VOLTS[1])
         # the network is stiff only once the sinking path conducts, so the bias error is read
         # between the two operating points and not from the local slope
@@ -391,7 +407,7 @@ def sweep(bench, every_level=False):
         f"{per_amp['ant'] / 1e3:.0f} kohm to the antenna node from an injection there, unloaded")
     unsettled = staircase(bench, EVERY_LEVEL if every_level else LEVELS)
     stepped = {step["level"]: step for step in unsettled}
-    clamping = [step["level"] for step in unsettled if step["rectified"] > CLAMPING_AMPS]
+    clamping = [step["level"] for step in unsettled if step["level"] >= ONSET_FROM and step["rectified"] > CLAMPING_AMPS]
     onset = clamping[0] if clamping else PLAN_TOP + 1
     first = 0 if every_level else max(onset - BELOW_ONSET, 0)
     stride = 1 if every_level else STRIDE
@@ -413,8 +429,8 @@ def sweep(bench, every_level=False):
             shift = {key: GROWTH ** (level - found["level"]) * value for key, value in shift.items()}
         below = settled[-1]["level"] if settled else None
         try:
-            result, shift = settle_level(bench, level, first_guess(level, settled, step, per_amp),
-                                         shift, found, reference_loss)
+            result, shift = settle_level(bench, level, first_guess(level, settled, step, per_amp), shift, found,
+                                         reference_loss, LOSS_DB if level <= PLAN_TOP else LOSS_ABOVE_DB)
         except Unsettled as error:
             if level <= PLAN_TOP:
                 raise
@@ -442,6 +458,22 @@ def sweep(bench, every_level=False):
     settled.sort(key=lambda found: found["level"])
     return {"origin": origin, "per_amp": per_amp, "settled": settled, "unsettled": unsettled, "beyond": beyond,
             "unsettled_above": unsettled_above}
+
+
+def settled_stress(folder, record, level=STRESS_LEVEL):
+    """Worst gate and drain-source voltages of every core device in the settled run at level, into
+    50 ohm, over the last whole cycles of that run; None where the level did not settle."""
+    from . import stress
+
+    found = next((step for step in record["settled"] if step["level"] == level and step["attempt"]), None)
+    if found is None:
+        return None
+    raw = read(Path(folder) / f"level{level:02d}_{found['attempt'] - 1}.raw")
+    t = raw.real("time")
+    start, stop = p1db.last_cycles(t, FREQUENCY, RUN_CYCLES)
+    table = stress.device_stress(t, {net: raw.real(f"v({stress.probe(net)})") for net in stress.NETS}, start, stop)
+    stress.show(f"50 ohm, {level:+d} dBm, settled", dict(found, table=table))
+    return {"vg_max_v": stress.gate_worst(table), "vds_max_v": stress.drain_source_worst(table)}
 
 
 def reported(point, reached, beyond, resolution=RESOLUTION_DB, unsettled_above=None):
@@ -486,8 +518,11 @@ def main(argv):
         print("p1db_dbm = failed")
         return 1
     try:
-        bench = Bench(folder, header, netlist)
+        from .stress import PROBES as STACK_PROBES
+
+        bench = Bench(folder, header, netlist, STACK_PROBES)
         record = sweep(bench, every_level=bool(argv))
+        voltages = settled_stress(folder, record)
         settled, unsettled = record["settled"], record["unsettled"]
         point, reached = p1db.compression_point([step["level"] for step in settled],
                                                 [step["pout"] for step in settled])
@@ -508,6 +543,13 @@ def main(argv):
     say(f"{bench.runs} simulations, {bench.nanoseconds:.1f} ns in all")
     say(why)
     print(f"p1db_dbm = {printed:.6g}")
+    if voltages is None:
+        say(f"{STRESS_LEVEL:+d} dBm did not settle, so the device voltages there are not known")
+        for name in ("vg_max_v", "vds_max_v"):
+            print(f"{name} = failed")
+    else:
+        for name, value in voltages.items():
+            print(f"{name} = {value:.6g}")
     for level, droop in burst_start(settled, unsettled).items():
         if droop is None:
             say(f"no settled state at {level} dBm, so its burst-start droop is not printed")

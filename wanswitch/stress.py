@@ -1,5 +1,6 @@
-"""stress command bench: worst gate and drain-source voltages of every sw_core device under a
-+16 dBm tone into TX, with ANT into 50 ohm and into a 3:1 mismatch at four phases.
+"""stress command bench: worst gate and drain-source voltages of every sw_core device at the start
+of a +16 dBm burst into TX, with ANT into 50 ohm and into a 3:1 mismatch at four phases. The
+settled 50 ohm case is the p1db bench's.
 
 Run by signoff as `python -m wanswitch.stress` in the project's root, with SIGNOFF_HEADER,
 SIGNOFF_NETLIST and SIGNOFF_DIR set.
@@ -46,7 +47,7 @@ DEVICES = {
 }
 NETS = tuple(dict.fromkeys(net for nodes in DEVICES.values() for net in nodes))
 
-FIGURES = ("vg_max_v", "vds_max_v", "mismatch_vg_max_v", "mismatch_vds_max_v", "mismatch_survive_dbm")
+FIGURES = ("burst_vg_max_v", "burst_vds_max_v", "mismatch_vg_max_v", "mismatch_vds_max_v", "mismatch_survive_dbm")
 
 
 class BenchError(Exception):
@@ -184,12 +185,6 @@ def rest(bench):
     return slow_nodes(raw), nodeset((bench.folder / "rest.txt").read_text())
 
 
-def lifted_state(bench, injection, guess):
-    """Slow nodes at the operating point with the injection at ant_n."""
-    analyses = [f"alter iinj dc={injection:.6e}", "op", "write lifted.raw all"]
-    return slow_nodes(bench.simulate("lifted", "0 0 1n 0", None, guess, analyses))
-
-
 def show(title, found):
     say(f"{title}: substrate current {found['rectified'] * 1e6:.3f} uA, antenna cluster "
         f"{found['state']['ant']:.3f} V, vb {found['state']['vb']:.3f} V")
@@ -200,26 +195,12 @@ def show(title, found):
         say(f"  {name:8s} {drain:10s} {gate:8s} {source:10s} {row['gd']:10.3f} {row['gs']:11.3f} {row['ds']:12.3f}")
 
 
-def fifty_ohm(bench, origin, guess):
-    """The 50 ohm case from the operating point, and again from the slow nodes lifted by the
-    rectified current that the first run points to."""
+def fifty_ohm(bench, guess):
+    """The 50 ohm case at the start of a burst, from the operating point without the tone. The
+    settled case is the p1db bench's own +16 dBm run, which prints the same figures."""
     case = Case(bench, "fifty", complex(REFERENCE_OHMS), guess)
-    unit = ["alter iinj dc=1e-6", "op", "write unit.raw all", "alter iinj dc=0"]
-    first = case.run(LEVEL_DBM, analyses=unit)
+    found = case.run(LEVEL_DBM)
     show(f"50 ohm, +{LEVEL_DBM} dBm, from the operating point without the tone, loss "
-         f"{LEVEL_DBM - first['pout']:.3f} dB", first)
-
-    # so soon after the ramp the mean substrate current is mostly the DC blocks charging through the
-    # clamping junctions, far above the current at which the slow nodes settle. The injection is
-    # therefore the p1db bench's first guess from it, with the antenna cluster's own lift per ampere.
-    per_amp = (slow_nodes(read(bench.folder / "unit.raw"))["ant"] - origin["ant"]) / 1e-6
-    injection = max(p1db.next_injection([(0.0, first["rectified"])], per_amp, settled.JUNCTION_VOLTS), 0.0)
-    lifted = lifted_state(bench, injection, guess)
-
-    start = {key: lifted[key] - (first["state"][key] - origin[key]) for key in settled.SET}
-    found = case.run(LEVEL_DBM, settled.initial_conditions(start), attempt=1)
-    show(f"50 ohm, +{LEVEL_DBM} dBm, from the operating point with {injection * 1e6:.3f} uA injected at ant_n "
-         f"({per_amp / 1e3:.0f} kohm there, antenna cluster {lifted['ant']:.3f} V), loss "
          f"{LEVEL_DBM - found['pout']:.3f} dB", found)
     return found
 
@@ -259,9 +240,9 @@ def run(folder, header, netlist):
     check_devices(Path(netlist).read_text())
     bench = settled.Bench(folder, header, netlist, PROBES)
 
-    origin, guess = rest(bench)
-    found = fifty_ohm(bench, origin, guess)
-    figures = {"vg_max_v": gate_worst(found["table"]), "vds_max_v": drain_source_worst(found["table"])}
+    _, guess = rest(bench)
+    found = fifty_ohm(bench, guess)
+    figures = {"burst_vg_max_v": gate_worst(found["table"]), "burst_vds_max_v": drain_source_worst(found["table"])}
     figures.update(mismatch(bench, guess))
     say(f"{bench.runs} simulations, {bench.nanoseconds:.1f} ns in all")
     return figures
