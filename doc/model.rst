@@ -153,6 +153,17 @@ ss_hot, up to 23.8 dBm at ff_hot) is a cubic extrapolation only. The TX
 P1dB of the switch is set by junction clamping and is the p1db bench's
 figure (see "Settled P1dB").
 
+The sinking path on ``vb`` and the balancing capacitors of the shunt stacks
+leave the cubic term where it was. On the circuit with both (``signoff sim
+signoff/wanswitch.toml model --corner ss_hot`` on the working tree of
+commit 7d004c7) the bench fitted a3/a1 = -0.005046 - 0.008138j per V squared
+at the same levels, a compression point from it of 21.80 dBm, an IIP3 of
+31.44 dBm and a model error of 0.006 dB. The sinking path conducts only
+above the clamping onset, outside the levels that the fit uses, so it
+changes the settled compression (+16.7 dBm at ss_hot) and not the model.
+The model therefore carries no clamping, and its compression point stands
+above the switch's real one.
+
 Two-tone comparison
 -------------------
 

@@ -74,120 +74,105 @@ keeps its name.
 Figures
 -------
 
-===================== ================================================================
-figure                value
-===================== ================================================================
-vg_max_v              worst gate-drain or gate-source magnitude over every device,
-                      50 ohm case
-vds_max_v             worst drain-source magnitude, 50 ohm case
-mismatch_vg_max_v     worst gate-drain or gate-source magnitude over the four phases
-mismatch_vds_max_v    worst drain-source magnitude over the four phases
-mismatch_survive_dbm  highest level at the worst phase whose worst gate voltage stays
-                      within 3.3 V
-===================== ================================================================
+The settled 50 ohm case is the p1db bench's own. Its iteration settles
++16 dBm into 50 ohm (see doc/p1db.rst), and it takes the same table from
+the last run of that level, so that the row judges the state in which the
+rectified current has lifted the slow nodes. The stress bench adds the
+start of a burst into 50 ohm and the four mismatch cases.
 
-The row ``stress_gate`` of signoff/wanswitch.toml holds ``vg_max_v`` to
-3.3 V at every corner. The survival level is searched from +16 dBm
-downwards in 1 dB steps at the phase with the largest gate voltage, each
-level a run of its own, for at most six steps (down to +10 dBm). Where no
-level stays within 3.3 V the figure prints ``failed`` and the bench exits
-non-zero.
+===================== ======== ==========================================================
+figure                bench    value
+===================== ======== ==========================================================
+vg_max_v              p1db     worst gate-drain or gate-source magnitude over every
+                               device, 50 ohm, settled
+vds_max_v             p1db     worst drain-source magnitude, 50 ohm, settled
+burst_vg_max_v        stress   worst gate-drain or gate-source magnitude, 50 ohm, from the
+                               operating point without the tone
+burst_vds_max_v       stress   worst drain-source magnitude, 50 ohm, from the same state
+mismatch_vg_max_v     stress   worst gate-drain or gate-source magnitude over the four
+                               phases
+mismatch_vds_max_v    stress   worst drain-source magnitude over the four phases
+mismatch_survive_dbm  stress   highest level at the worst phase whose worst gate voltage
+                               stays within 3.3 V
+===================== ======== ==========================================================
+
+The row ``stress_gate`` of signoff/wanswitch.toml holds ``p1db.vg_max_v``
+to 3.3 V at every corner. Where +16 dBm does not settle, the p1db bench
+prints ``failed`` for both of its figures and the row fails. The survival
+level is searched from +16 dBm downwards in 1 dB steps at the phase with
+the largest gate voltage, each level a run of its own, for at most six
+steps (down to +10 dBm). Where no level stays within 3.3 V the figure
+prints ``failed`` and the bench exits non-zero.
 
 States
 ------
 
-Every case starts from the operating point of the bias without the tone,
-and the 50 ohm case is then run a second time from a lifted state. The
-operating point of the first ngspice run also gives a ``.nodeset`` of
-every node for the later runs, which brings their operating points down
-from hundreds of Newton iterations to tens.
+Every case of the stress bench starts from the operating point of the bias
+without the tone. The operating point of its first ngspice run also gives
+a ``.nodeset`` of every node for the later runs, which brings their
+operating points down from hundreds of Newton iterations to tens. The p1db
+bench uses the same ``.nodeset`` for its operating points.
 
 At the negative peaks of +16 dBm the drain and source junctions of the
 antenna cluster conduct, and the rectified current lifts the slow nodes
-over microseconds (see doc/p1db.rst). The 50 ohm case takes this into
-account by one step of the p1db bench's iteration:
-
-1. The first run starts from the operating point. Its mean substrate
-   current over the window (``i(vbody)``, as the p1db bench reads it) and
-   the rise of each slow node's mean over its starting value are kept. An
-   operating point with 1 uA injected at ``ant_n`` through the deck's
-   ``iinj`` gives the antenna cluster's lift per ampere.
-2. So soon after the ramp, most of the substrate current charges the DC
-   blocks through the clamping junctions (301 uA at ss_hot), far above the
-   current at which the slow nodes settle. Injecting it would put
-   ``ant_n`` at about 13 V. The injection is therefore the p1db bench's
-   first guess from it (``wanswitch.p1db.next_injection``, one e-fold of
-   junction current per 35 mV of lift) against the antenna cluster's own
-   lift per ampere, and never negative.
-3. An operating point with that current injected at ``ant_n`` gives the
-   lifted state of the slow nodes.
-4. The second run starts with the slow nodes set by ``.ic`` to the lifted
-   state less the rise that the tone brought in the first run, as the p1db
-   bench sets them, so that their means over the window land on the lifted
-   state. Its table gives ``vg_max_v`` and ``vds_max_v``.
-
-The mismatch cases and the survival search run from the operating point
-without the tone alone. Their figures leave out the lift, which the 50 ohm
-case shows to be worth about 0.3 V of gate voltage at ss_hot with the
-present bias network.
-
-The lifted state is one step of an iteration and not a settled state.
-With the present bias network the p1db bench finds no settled state at
-+16 dBm at ss_hot, and this step does not reach the -3.11 V that the
-design review (N4) gives for the settled state. Once a sinking path holds
-``vb``, the antenna cluster's lift per ampere falls, and with it the lift
-that this step applies. The run from the operating point is not quite
-steady either. Stretched to 8 ns at ss_hot, the first run of the 50 ohm
-case lets its worst gate voltage grow by about 25 mV between 2.5 and 8 ns
-as the DC blocks keep charging.
+over microseconds until the sinking path on ``vb`` holds them. The burst
+and mismatch cases leave this lift out. At ss_hot it is worth about 0.4 V
+of gate voltage on tx_sh1 into 50 ohm (2.314 V at the start of a burst
+against 2.723 V settled, runs below), so the mismatch figures and the
+survival level describe the start of a burst and read low for a long
+burst at a 3:1 mismatch.
 
 Results
 -------
 
-From ``make stress CORNER=...`` at commit ac69f88, one corner at a time,
-extracted core and drawn coil (build/runs/stress_CORNER), in volts and dBm:
+At ss_hot on the extracted core and the drawn coil, with the sinking path
+and the balanced shunt stacks (``signoff sim signoff/wanswitch.toml p1db
+--corner ss_hot`` and ``... stress --corner ss_hot`` on the working tree of
+commit 7d004c7), in volts and dBm:
 
-======= ======== ========= ================== =================== ====================
-corner  vg_max_v vds_max_v mismatch_vg_max_v  mismatch_vds_max_v  mismatch_survive_dbm
-======= ======== ========= ================== =================== ====================
-tt      2.689    1.734     3.185              2.448               +16
-ss_hot  2.854    1.912     3.111              2.457               +16
-ss_cold 2.642    1.795     3.091              2.490               +16
-ff_hot  2.777    1.706     3.285              2.403               +16
-======= ======== ========= ================== =================== ====================
+============================ =======
+figure                       ss_hot
+============================ =======
+vg_max_v (settled)           2.723
+vds_max_v (settled)          1.287
+burst_vg_max_v               2.314
+burst_vds_max_v              1.368
+mismatch_vg_max_v            2.808
+mismatch_vds_max_v           2.130
+mismatch_survive_dbm         +16
+============================ =======
 
-At every corner the worst gate voltage is the gate-drain voltage of
-tx_sh1, and the worst phase is 0 degrees (150 ohm), where the antenna node
-swings highest. The worst drain-source voltage is also that of tx_sh1,
-under half of the 5.3 V breakdown. ff_hot comes within
-15 mV of 3.3 V at the 150 ohm load, without the lift.
+The settled table at ss_hot, 50 ohm, +16 dBm (substrate current 2.68 uA,
+antenna cluster at 1.219 V, ``vb`` at 1.198 V):
 
-The run at ss_hot, 50 ohm, lifted by 0.676 uA at ``ant_n`` (316 kohm
-there, antenna cluster at 1.192 V, loss 1.920 dB), and 3:1 at 0 degrees
-from the operating point:
+======== ========== =========== ============
+device   gate-drain gate-source drain-source
+======== ========== =========== ============
+tx_se1   1.910      1.938       -0.335
+tx_se2   1.868      1.894       -0.443
+tx_sh1   -2.723     -1.645      1.078
+tx_sh2   -2.129     -1.411      1.154
+rx_se1   -2.306     -1.317      -1.287
+rx_se2   -1.360     -1.241      -0.231
+rx_sh1   1.808      1.808       0.006
+rx_sh2   1.808      1.808       0.006
+======== ========== =========== ============
 
-======== ========== =========== ============ ========== =========== ============
-device   50 ohm     50 ohm      50 ohm       150 ohm    150 ohm     150 ohm
-         gate-drain gate-source drain-source gate-drain gate-source drain-source
-======== ========== =========== ============ ========== =========== ============
-tx_se1   1.916      1.945       -0.331       2.062      2.107       -0.195
-tx_se2   1.888      1.922       -0.402       2.045      2.113       -0.177
-tx_sh1   -2.854     -1.385      1.912        -3.111     -1.319      2.457
-tx_sh2   -1.424     -1.237      0.300        -1.292     -1.040      0.396
-rx_se1   -2.308     -1.327      -1.324       -2.829     -1.225      2.135
-rx_se2   -1.369     -1.234      0.230        -1.278     -1.040      0.378
-rx_sh1   1.817      1.817       0.006        2.026      2.025       0.008
-rx_sh2   1.817      1.817       0.006        2.025      2.025       0.008
-======== ========== =========== ============ ========== =========== ============
+With the balancing capacitor the off TX shunt stack splits its
+drain-source swing about evenly (1.08 and 1.15 V), against 86 to 14 before
+it (doc/rf_design.rst). The worst gate voltage is still the gate-drain
+voltage of tx_sh1, because the off gate sits at 0 V behind its resistor
+and follows only part of its channel's swing while ``tx_n`` rises to about
+2.9 V. The off RX series stack is not balanced. Its upper device rx_se1
+takes most of the stack's swing and reaches -2.31 V gate to drain, within
+the rating, so it needs no capacitor (which would cost about 10 dB of
+isolation). The figures at every corner are those of the sign-off run in
+the README.
 
-The off TX shunt stack splits its drain-source swing about 86 to 14
-between tx_sh1 and tx_sh2, and the off RX series stack likewise, as the
-midpoint capacitance predicts. The on devices see their gate drive, about
-2 V, with little swing.
+Before the sinking path and the balancing capacitors, at commit ac69f88,
+the same bench gave 2.854 V at ss_hot (one step of the p1db iteration from
+a lifted state) and 3.111 V at 3:1, and 3.285 V at 3:1 at ff_hot.
 
-The bench ran eight ngspice runs a corner, 15.8 ns of transient in all,
-and took 1.09 core-minutes at ss_hot (user and system time of
-``make stress CORNER=ss_hot`` under /usr/bin/time, on a shared AMD EPYC
-host at 2.0 GHz). The same command took 0.94 to 1.04 core-minutes at the
-other corners. Each step of the survival search adds about 0.12
-core-minutes.
+The stress bench ran six ngspice runs at ss_hot and took 0.80
+core-minutes (user time under /usr/bin/time, shared AMD EPYC host at
+2.0 GHz). Each step of the survival search adds about 0.12 core-minutes.

@@ -132,3 +132,26 @@ def test_esd_with_a_failed_figure_fails(tmp_path):
     esd_runs(tmp_path, "mim_v = failed\ngate_v = failed\npin_v = failed\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.esd(tmp_path)
+
+
+def stress_runs(folder, skip=None):
+    for corner in datasheet.CORNERS:
+        for bench, text in (("p1db", "p1db_dbm = 16.5\nvg_max_v = 2.72\nvds_max_v = 1.29\n"),
+                            ("stress", "burst_vg_max_v = 2.31\nburst_vds_max_v = 1.37\nmismatch_vg_max_v = 2.81\n"
+                                       "mismatch_vds_max_v = 2.13\nmismatch_survive_dbm = 16\n")):
+            run = folder / "spec" / bench / corner
+            run.mkdir(parents=True, exist_ok=True)
+            if (bench, corner) != skip:
+                run.joinpath("command.log").write_text(text)
+
+
+def test_power_handling_reads_the_settled_and_the_mismatch_figures(tmp_path):
+    stress_runs(tmp_path)
+    rows = {row[0]: row for row in datasheet.stress(tmp_path)}
+    assert rows["ss_hot"] == ("ss_hot", "2.72", "1.29", "2.31", "2.81", "2.13", "+16")
+
+
+def test_power_handling_needs_every_stress_run(tmp_path):
+    stress_runs(tmp_path, skip=("stress", "ff_hot"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.stress(tmp_path)

@@ -266,19 +266,41 @@ def compression(run, values):
 ESD_FIGURES = ("pin_v", "mim_v", "gate_v")
 
 
+def printed_figures(path, names):
+    """The figures that a command bench printed in its command.log, every one of names."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    found = dict(re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", path.read_text()))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{path} prints no {', '.join(missing)}")
+    return {name: float(found[name]) for name in names}
+
+
 def esd(run):
     """Worst voltages of the esd bench at each corner, from each run's printed figures in the
     folder of make esd."""
     rows = []
     for corner in CORNERS:
-        path = run / "spec" / "esd" / corner / "command.log"
-        if not path.is_file():
-            raise DatasheetError(f"{path} is missing")
-        found = dict(re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", path.read_text()))
-        missing = [name for name in ESD_FIGURES if name not in found]
-        if missing:
-            raise DatasheetError(f"{path} prints no {', '.join(missing)}")
-        rows.append((corner, *(f"{float(found[name]):.2f}" for name in ESD_FIGURES)))
+        found = printed_figures(run / "spec" / "esd" / corner / "command.log", ESD_FIGURES)
+        rows.append((corner, *(f"{found[name]:.2f}" for name in ESD_FIGURES)))
+    return rows
+
+
+STRESS_FIGURES = ("burst_vg_max_v", "mismatch_vg_max_v", "mismatch_vds_max_v", "mismatch_survive_dbm")
+SETTLED_STRESS = ("vg_max_v", "vds_max_v")
+
+
+def stress(run):
+    """Worst device voltages at +16 dBm at each corner: settled into 50 ohm from the p1db runs,
+    and at the start of a burst into 50 ohm and a 3:1 mismatch from the stress runs."""
+    rows = []
+    for corner in CORNERS:
+        settled_figures = printed_figures(run / "spec" / "p1db" / corner / "command.log", SETTLED_STRESS)
+        burst = printed_figures(run / "spec" / "stress" / corner / "command.log", STRESS_FIGURES)
+        rows.append((corner, *(f"{settled_figures[name]:.2f}" for name in SETTLED_STRESS),
+                     *(f"{burst[name]:.2f}" for name in STRESS_FIGURES[:3]),
+                     f"{burst['mismatch_survive_dbm']:+g}"))
     return rows
 
 
@@ -360,6 +382,7 @@ def write(run):
     match = port_match(run)
     compressed = compression(run, values)
     strikes = esd(ESD_RUN)
+    handling = stress(run)
 
     def share(corner, name):
         value = shares.get((corner, name))
@@ -432,6 +455,19 @@ def write(run):
         "",
         table(("corner", "P1dB (dBm)", "meaning",
                *(f"droop at {level:+d} dBm (dB)" for level in settled.BURST_LEVELS)), compressed),
+        "Power handling",
+        "--------------",
+        "",
+        "Worst voltage of any switch-core device at +16 dBm available at TX in TX mode: gate to drain "
+        "or source, and drain to source. The settled case is the p1db bench's +16 dBm level into 50 ohm "
+        "after the rectified current has lifted the bias. The burst and 3:1 cases start from the bias "
+        "without the tone and leave that lift out (at ss_hot about 0.4 V of gate voltage into 50 ohm). "
+        "The 3:1 mismatch is taken at reflection phases of 0, 90, 180 and 270 degrees, and the last "
+        "column is the highest level, in 1 dB steps from +16 dBm, at which the worst phase keeps every "
+        "gate within the process's 3.3 V. The HV NMOS drain-source breakdown is at least 5.3 V.",
+        "",
+        table(("corner", "settled 50 ohm gate (V)", "settled 50 ohm drain-source (V)", "burst 50 ohm gate (V)",
+               "3:1 gate (V)", "3:1 drain-source (V)", "3:1 level within 3.3 V (dBm)"), handling),
         "ESD",
         "---",
         "",

@@ -103,7 +103,7 @@ The tests alone, once the build exists:
 | `make p1db MODE=tx CORNER=tt VIEW=ext` | settled TX compression at 2.441 GHz: levels 2 dB apart to +16 dBm and 1 dB apart above it, each in its settled bias state, up to the 1 dB point or +20 dBm; the 1 dB point to a quarter dB and the burst-start droop at +12, +14 and +16 dBm |
 | `make p1db-validate` | the settled P1dB at ss_hot against every level iterated and 1000 ns direct runs, outside CI (about 42 core-minutes) |
 | `make ripple CORNER=tt` | puts 20 mV peak at 10 MHz on each supply under a 0 dBm carrier and prints the sidebands |
-| `make stress CORNER=ss_hot` | worst gate-drain, gate-source and drain-source voltage of every core device at +16 dBm into TX, ANT into 50 ohm and into a 3:1 mismatch at four phases, and the level that the worst phase survives (doc/stress.rst) |
+| `make stress CORNER=ss_hot` | worst gate-drain, gate-source and drain-source voltage of every core device at the start of a +16 dBm burst into TX, ANT into 50 ohm and into a 3:1 mismatch at four phases, and the level that the worst phase survives; the settled 50 ohm case is printed by the p1db bench (doc/stress.rst) |
 | `make wake CORNER=ss_cold` | releases power-down with a 32 MHz bench clock in the system bench and prints the time until insertion loss is within 0.2 dB of its final value, at the corner's VDD33 unless `VDD33=` is given |
 | `make detector` | detector threshold over 20 mismatch samples and detector start-up at every corner |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
