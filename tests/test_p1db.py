@@ -134,6 +134,11 @@ def test_next_injection_halves_a_wide_bracket_where_the_secant_creeps():
     assert next_injection(trials, 40e3, 0.035) == pytest.approx((2.852e-6 * 16.24e-6) ** 0.5, rel=1e-6)
 
 
+def test_next_injection_halves_a_bracket_from_zero_where_the_secant_creeps():
+    trials = [(0.0, 5000e-6), (95.6e-6, 94.6e-6), (95.6e-6 + 1e-12, -1e-6)]
+    assert next_injection(trials, 20e3, 0.035) == pytest.approx(0.5 * 95.6e-6, rel=1e-3)
+
+
 def test_next_injection_refuses_garbled_trials():
     with pytest.raises(ValueError):
         next_injection([], 306e3, 0.035)

@@ -127,6 +127,8 @@ def next_injection(trials, resistance, junction_volts):
             # a secant pinned to one end of a wide bracket creeps, so the bracket is halved instead
             if low > 0 and not 0.1 < np.log(guess / low) / np.log(high / low) < 0.9:
                 guess = np.sqrt(low * high)
+            elif low <= 0 and not 0.1 < (guess - low) / (high - low) < 0.9:
+                guess = 0.5 * (low + high)
     return float(guess)
 
 

@@ -95,8 +95,9 @@ TOLERANCE_VOLTS = (4e-3, 15e-3)
 NODE_VOLTS = (6e-3, 12e-3)
 JUNCTION_VOLTS = 0.035
 MAX_RUNS = 8
+MAX_RUNS_ABOVE = 6
 GROWTH = 10 ** 0.1
-MAX_GROWTH = 10 ** 0.6
+MAX_GROWTH = 10 ** 0.45
 
 # step of the second operating point that gives the network's local response
 SLOPE_AMPS = 0.1e-6
@@ -326,7 +327,7 @@ def staircase(bench, levels=LEVELS):
             for level, stop in zip(levels, edges)]
 
 
-def settle_level(bench, level, injection, shift, found, reference_loss, loss_db=LOSS_DB):
+def settle_level(bench, level, injection, shift, found, reference_loss, loss_db=LOSS_DB, runs_allowed=MAX_RUNS):
     """Iterate one level until its slow nodes receive no net mean current.
 
     shift is the rise of each slow node's mean over its starting value that the tone brings,
@@ -335,7 +336,7 @@ def settle_level(bench, level, injection, shift, found, reference_loss, loss_db=
     runs away is recognised.
     """
     trials, runs, history = [], [], []
-    for attempt in range(MAX_RUNS):
+    for attempt in range(runs_allowed):
         state, per_amp = bench.operating(injection)
         wanted = targets(state, per_amp, found)
         start = {key: wanted[key] - shift[key] for key in SET}
@@ -349,6 +350,9 @@ def settle_level(bench, level, injection, shift, found, reference_loss, loss_db=
         runs.append((found["means"]["vb"], level - found["pout"]))
         history.append((injection, found["rectified"], level - found["pout"]))
         following = p1db.next_injection(trials, per_amp["vb"], JUNCTION_VOLTS)
+        if level > PLAN_TOP:
+            # far above the onset a run that reads no rectified current started too high
+            following = max(following, 0.0)
         tolerance = p1db.bias_tolerance(runs, loss_db, SENSITIVITY_DB_PER_VOLT, TOLERANCE_VOLTS)
         node_tolerance = min(max(1.5 * tolerance, NODE_VOLTS[0]), NODE_VOLTS[1])
         # the network is stiff only once the sinking path conducts, so the bias error is read
@@ -366,7 +370,7 @@ def settle_level(bench, level, injection, shift, found, reference_loss, loss_db=
     if runaway(history, reference_loss):
         raise Runaway(f"{level} dBm rectifies more than every injection tried, up to a loss "
                       f"{history[-1][2] - reference_loss:.2f} dB above the small-signal loss")
-    raise Unsettled(f"{level} dBm did not settle in {MAX_RUNS} runs")
+    raise Unsettled(f"{level} dBm did not settle in {runs_allowed} runs")
 
 
 def plan(first, stride, top=PLAN_TOP):
@@ -430,7 +434,8 @@ def sweep(bench, every_level=False):
         below = settled[-1]["level"] if settled else None
         try:
             result, shift = settle_level(bench, level, first_guess(level, settled, step, per_amp), shift, found,
-                                         reference_loss, LOSS_DB if level <= PLAN_TOP else LOSS_ABOVE_DB)
+                                         reference_loss, *((LOSS_DB, MAX_RUNS) if level <= PLAN_TOP
+                                                           else (LOSS_ABOVE_DB, MAX_RUNS_ABOVE)))
         except Unsettled as error:
             if level <= PLAN_TOP:
                 raise
