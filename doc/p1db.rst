@@ -73,10 +73,15 @@ Method
    iteration uses. Unloaded, at ss_hot, that is 254 kohm at ``vb``; with
    2.3 uA in place it is about 40 kohm.
 2. One staircase run steps the tone from the operating point: 0 dBm for
-   6 ns (ramped over 1 ns), then each further dB to +16 dBm for 3.5 ns.
-   Each level gives its stepped loss and its rectified current over the
-   last four cycles of its step. The clamping onset is the first level whose
-   rectified current exceeds 1 uA.
+   6 ns (ramped over 1 ns), then +4, +8 and +10 dBm and each further dB to
+   +16 dBm for 3.5 ns each. Each level gives its stepped loss
+   and its rectified current over the last four cycles of its step. The
+   clamping onset is the first level from +11 dBm whose rectified current
+   exceeds 1 uA. A step of 2 dB or more reads the substrate current high
+   (a run with 2 dB steps up to +12 dBm put the onset at +10 dBm at
+   ss_hot), so the levels where the onset can lie follow 1 dB steps. The
+   onset was +15 dBm or above at every corner in the runs here, so the levels that are
+   settled (from three below it) all have a step of their own.
 3. Levels are settled 2 dB apart, down from +16 dBm to three below the onset
    (to +14 dBm where no level clamps). Each is run alone for 6 ns, the tone
    ramped over 1 ns. An injection I stands for the settled rectified
@@ -95,12 +100,21 @@ Method
    curve's guess falls outside. A rectified current of zero or less (no
    junction conducts, and the substrate current of the devices pulls the
    nodes down) is taken as it is. The first I of a level carries on the
-   growth per dB of the last two settled levels.
+   growth per dB of the last two settled levels, at most 2.8 per dB. Above
+   +16 dBm a guess below zero is taken as zero, because there a run that
+   reads no rectified current started too high.
 5. The iteration stops when the remaining error of ``vb`` moves the loss
-   by under 0.015 dB, on the loss slope of the last two runs (2 dB/V after
-   the first), and every preset node lands within 1.5 times that error
-   (4 to 12 mV) of its settled mean. A level that needs more than six runs
-   fails the bench, unless its bias runs away (step 6).
+   by under 0.02 dB (0.04 dB above +16 dBm, where the levels only place the
+   1 dB point), on the loss slope of the last two runs (2 dB/V after the
+   first), kept between 4 and 15 mV, and every preset node lands within 1.5
+   times that error (6 to 12 mV, 20 to 25 mV above +16 dBm, where the
+   gates of the on devices move by tens of mV under the tone) of its
+   settled mean. The remaining error
+   of ``vb`` is the distance between the operating points of this run's
+   injection and the next one. A level up to +16 dBm that needs more than
+   eight runs fails the bench, unless its bias runs away (step 6). Above
+   +16 dBm a level gets five runs, and one that does not settle in them
+   ends the sweep (step 8).
 6. A level runs away when every one of its runs rectifies more than its
    injection and the loss rises with the injection until it is 1 dB above
    that of 0 dBm. The lifted bias takes gate drive from the on devices, the
@@ -115,16 +129,22 @@ Method
    around the point where the loss is 1 dB above that of 0 dBm, and printed
    to 0.25 dB below it. Where a level ran away first, the 1 dB point lies
    between the last settled level and that level, and the bench prints the
-   last settled level as its lower end. Where no level reaches 1 dB up to
+   last settled level as its lower end. Where a level above +16 dBm does not
+   settle in its five runs, the last settled level compresses by less than
+   1 dB and is printed as a lower bound. Where no level reaches 1 dB up to
    +20 dBm, the bench prints that ceiling. The bench says which case it
    printed.
 9. For each of +12, +14 and +16 dBm the bench prints the burst-start droop
    (``droop_12_db`` and so on): the settled loss less the stepped loss of the
-   staircase, which is the loss at the start of a burst.
+   staircase, which is the loss at the start of a burst. A level below the
+   first settled one keeps its stepped loss, so its droop is 0.
+10. From the last run of +16 dBm the bench prints the worst gate and
+    drain-source voltages of every core device (``vg_max_v``,
+    ``vds_max_v``, see doc/stress.rst).
 
 Levels more than three below the onset keep their stepped loss. Iterated
 at ss_hot, those levels settled within 0.002 dB of it (see the
-validation below).
+validation below, which was run on the passive bias network).
 
 Every run uses a 5 ps step limit and one ngspice thread. The mean of the
 substrate current, a few uA against some 30 mA of displacement current,

@@ -230,7 +230,7 @@ def test_above_the_plan_the_levels_go_up_a_db_at_a_time_to_the_ceiling():
 
 
 def test_every_level_that_the_plan_settles_has_a_staircase_step():
-    assert set(settled.plan(0, settled.STRIDE)) <= set(settled.LEVELS)
+    assert set(settled.plan(settled.ONSET_FROM - settled.BELOW_ONSET, settled.STRIDE)) <= set(settled.LEVELS)
     assert settled.PLAN_TOP == settled.LEVELS[-1]
     assert set(settled.plan(0, 1)) <= set(settled.EVERY_LEVEL)
 

@@ -22,8 +22,8 @@ from .tones import FitError, fit, power_dbm
 FREQUENCY = 2.441e9
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
-# staircase levels: 2 dB apart far below the clamping onset, then every dB from ONSET_FROM - 1
-LEVELS = (0, 2, 4, 6, 8) + tuple(range(10, 17))
+# staircase levels: sparse far below the clamping onset, then every dB from ONSET_FROM - 1
+LEVELS = (0, 4, 8) + tuple(range(10, 17))
 # a 2 dB step reads the substrate current high, so the onset is looked for from here on
 ONSET_FROM = 11
 EVERY_LEVEL = tuple(range(0, 21))
@@ -93,9 +93,12 @@ LOSS_ABOVE_DB = 0.04
 SENSITIVITY_DB_PER_VOLT = 2.0
 TOLERANCE_VOLTS = (4e-3, 15e-3)
 NODE_VOLTS = (6e-3, 12e-3)
+# above PLAN_TOP the gates of the on devices move by tens of mV under the tone, and the levels
+# there only place the 1 dB point
+NODE_ABOVE_VOLTS = (20e-3, 25e-3)
 JUNCTION_VOLTS = 0.035
 MAX_RUNS = 8
-MAX_RUNS_ABOVE = 6
+MAX_RUNS_ABOVE = 5
 GROWTH = 10 ** 0.1
 MAX_GROWTH = 10 ** 0.45
 
@@ -327,7 +330,8 @@ def staircase(bench, levels=LEVELS):
             for level, stop in zip(levels, edges)]
 
 
-def settle_level(bench, level, injection, shift, found, reference_loss, loss_db=LOSS_DB, runs_allowed=MAX_RUNS):
+def settle_level(bench, level, injection, shift, found, reference_loss, loss_db=LOSS_DB, runs_allowed=MAX_RUNS,
+                 node_volts=NODE_VOLTS):
     """Iterate one level until its slow nodes receive no net mean current.
 
     shift is the rise of each slow node's mean over its starting value that the tone brings,
@@ -354,7 +358,7 @@ def settle_level(bench, level, injection, shift, found, reference_loss, loss_db=
             # far above the onset a run that reads no rectified current started too high
             following = max(following, 0.0)
         tolerance = p1db.bias_tolerance(runs, loss_db, SENSITIVITY_DB_PER_VOLT, TOLERANCE_VOLTS)
-        node_tolerance = min(max(1.5 * tolerance, NODE_VOLTS[0]), NODE_VOLTS[1])
+        node_tolerance = min(max(1.5 * tolerance, node_volts[0]), node_volts[1])
         # the network is stiff only once the sinking path conducts, so the bias error is read
         # between the two operating points and not from the local slope
         error_volts = abs(bench.operating(following)[0]["vb"] - state["vb"])
@@ -434,8 +438,8 @@ def sweep(bench, every_level=False):
         below = settled[-1]["level"] if settled else None
         try:
             result, shift = settle_level(bench, level, first_guess(level, settled, step, per_amp), shift, found,
-                                         reference_loss, *((LOSS_DB, MAX_RUNS) if level <= PLAN_TOP
-                                                           else (LOSS_ABOVE_DB, MAX_RUNS_ABOVE)))
+                                         reference_loss, *((LOSS_DB, MAX_RUNS, NODE_VOLTS) if level <= PLAN_TOP
+                                                           else (LOSS_ABOVE_DB, MAX_RUNS_ABOVE, NODE_ABOVE_VOLTS)))
         except Unsettled as error:
             if level <= PLAN_TOP:
                 raise
