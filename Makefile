@@ -48,6 +48,7 @@ test: $(VENV_READY)
 	signoff run signoff/sw_core.toml
 	signoff run signoff/wanswitch.toml
 	$(MAKE) esd
+	$(MAKE) stress-all
 
 # 2 kV human-body strike on ANT at every corner; it prints figures that no row judges, so the
 # sign-off run leaves it out and it runs here (doc/esd.rst)
@@ -56,6 +57,14 @@ ESD := build/esd
 .PHONY: esd
 esd: $(VENV_READY) netlist
 	$(PYTHON) -m wanswitch.rundir $(ESD) 'signoff sim signoff/wanswitch.toml esd -j 2 --out "$$RUN"'
+
+# start of a burst and 3:1 mismatch at every corner; no row judges its figures (the settled 50 ohm
+# case is the p1db bench's), so it runs here (doc/stress.rst)
+STRESS := build/stress
+
+.PHONY: stress-all
+stress-all: $(VENV_READY) netlist
+	$(PYTHON) -m wanswitch.rundir $(STRESS) 'signoff sim signoff/wanswitch.toml stress -j 2 --out "$$RUN"'
 
 # benches by hand, one corner at a time
 # signoff sim --out empties its folder before it reads the corner, so CORNER, MODE and VIEW are

@@ -113,7 +113,7 @@ Method
    of ``vb`` is the distance between the operating points of this run's
    injection and the next one. A level up to +16 dBm that needs more than
    eight runs fails the bench, unless its bias runs away (step 6). Above
-   +16 dBm a level gets five runs, and one that does not settle in them
+   +16 dBm a level gets four runs, and one that does not settle in them
    ends the sweep (step 8).
 6. A level runs away when every one of its runs rectifies more than its
    injection and the loss rises with the injection until it is 1 dB above
@@ -130,7 +130,7 @@ Method
    to 0.25 dB below it. Where a level ran away first, the 1 dB point lies
    between the last settled level and that level, and the bench prints the
    last settled level as its lower end. Where a level above +16 dBm does not
-   settle in its five runs, the last settled level compresses by less than
+   settle in its four runs, the last settled level compresses by less than
    1 dB and is printed as a lower bound. Where no level reaches 1 dB up to
    +20 dBm, the bench prints that ceiling. The bench says which case it
    printed.
@@ -215,11 +215,11 @@ circuit's active current at tt is in the Results below.
      - 8.60 uA
    * - 3
      - attempt 1 with the replica resistor as twelve 0.5/200 um units, the
-       off shunt stacks balanced (doc/rf_design.rst), and levels 2 dB apart
-       (commit beefba8 on the core of 89e0971)
+       off shunt stacks balanced (doc/rf_design.rst), and the bench as
+       described above (fresh-clone CI run of commit 0267b30)
      - +16.72 dBm, printed +16.5
      - 1.503 dB
-     - 2.010 dB, 2.32 uA
+     - 1.996 dB, 2.68 uA
      - 87.75% (the bias block of attempt 1)
      - 8.60 uA
 
@@ -234,39 +234,59 @@ loss at 0 dBm.
 Results
 -------
 
-Settled loss and P1dB on the extracted core and the drawn coil, from the
-fresh-clone ``.ci/run`` of commit 82f8e9c (``signoff run
-signoff/wanswitch.toml``, one run per corner)::
+Settled loss and P1dB on the extracted core and the drawn coil, with the
+sinking path and the balanced shunt stacks, from the fresh-clone
+``.ci/run`` of commit 0267b30 (``signoff run signoff/wanswitch.toml``, one
+run per corner)::
 
    signoff sim signoff/wanswitch.toml p1db --corner CORNER
 
-======== ======== ======== ======== ======== ============== ============== ========= ========
-corner   loss     loss     loss     loss     compression    compression    printed   runs
-         0 dBm    +14 dBm  +15 dBm  +16 dBm  +14 dBm        +16 dBm        P1dB
-======== ======== ======== ======== ======== ============== ============== ========= ========
-tt       1.119    1.172    1.190    1.228    0.05           0.11 (0.09)    16        5
-ss_hot   1.489    1.639    1.748    ran away 0.15           over 1 (0.22)  15        14
-ss_cold  1.124    1.221    1.255    1.317    0.10           0.19 (0.14)    16        7
-ff_hot   1.178    1.220    1.235    1.263    0.04           0.09 (0.07)    16        5
-======== ======== ======== ======== ======== ============== ============== ========= ========
+======== ======= ======= ======= ======= ======= ======= =========== ======== ==========
+corner   loss    loss    loss    loss    loss    loss    printed     droop    runs
+         0 dBm   +14     +16     +17     +18     +19     P1dB        +16 dBm
+======== ======= ======= ======= ======= ======= ======= =========== ======== ==========
+tt       1.134   1.197   1.241   1.338   1.654   2.456   +18.5       0.014    16
+ss_hot   1.503   1.643   1.996   2.696                   +16.5       0.269    10
+ss_cold  1.142   1.246   1.349   1.551   2.210           +17.75      0.067    12
+ff_hot   1.190   1.234   1.277   1.339   1.483   1.928   +19 (bound) 0.012    11
+======== ======= ======= ======= ======= ======= ======= =========== ======== ==========
 
-Losses are in dB, compression is the settled loss less that at 0 dBm (in
-parentheses as stepped), and runs are the single-level runs after the
-staircase. The four corners took 12.5 core-minutes in that run.
+Losses are in dB at the settled state of each level, the droop is the
+settled loss less the stepped one at +16 dBm, and runs are the single-level
+runs after the staircase. The interpolated 1 dB points are +18.60 dBm (tt),
++16.72 dBm (ss_hot) and +17.90 dBm (ss_cold), printed to the quarter dB
+below. At ff_hot +19 dBm settles 0.74 dB above the loss at 0 dBm and
++20 dBm did not settle in five runs, so the bench prints +19 dBm as a lower
+bound. The goal of +16 dBm holds at every corner, and no level at or below
+the printed figure runs away. At +16 dBm the sinking path holds ``vb`` at
+1.133 V (tt), 1.198 V (ss_hot), 1.081 V (ss_cold) and 1.241 V (ff_hot),
+with 0.29, 2.68, 0.38 and 0.49 uA rectified.
 
-At tt, ss_cold and ff_hot the settled P1dB lies above the +16 dBm ceiling,
-so the bench prints 16 dBm. At ss_hot the bias runs away at +16 dBm: its
-six runs rectified 1.2 to 6.3 times their injection while the loss rose
-from 1.93 to 3.14 dB, so the settled 1 dB point lies between +15 and
-+16 dBm and the bench prints +15 dBm, where the settled compression is
-0.26 dB. The specification's +12 dBm is met at every corner, and the
-design target of +14 dBm at ss_hot with 0.15 dB of compression there.
-Before ant_l was drawn and moved to the pin, the same level settled at
-2.255 dB (0.68 dB of compression, doc/failures/p1db_runaway_ss_hot.rst).
+Burst start
+-----------
+
+The droop is the settled loss less the loss at the start of a burst (the
+staircase's), in dB, from the same run:
+
+======== ======== ======== ========
+corner   +12 dBm  +14 dBm  +16 dBm
+======== ======== ======== ========
+tt       0.004    0.013    0.014
+ss_hot   0.029    0.048    0.269
+ss_cold  0.010    0.031    0.067
+ff_hot   0        0.003    0.012
+======== ======== ======== ========
+
+At ff_hot +12 dBm lies more than three levels below the clamping onset, so
+it keeps its stepped loss. The bias settles over tens of microseconds, so a
+burst at +16 dBm at ss_hot starts about 0.27 dB below its settled loss.
+
+Passive bias network
+--------------------
 
 The figure and the table below, and the validation that follows, were
 recorded before ant_l was drawn and moved to the pin, with the lumped coil
-at ``ant_n``, and have not been repeated since.
+at ``ant_n`` and no sinking path on ``vb``, and have not been repeated since.
 
 .. figure:: p1db_ss_hot.png
 

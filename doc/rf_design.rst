@@ -169,9 +169,10 @@ a 50 ohm source into TX, ANT and RX on 50 ohm, 8 ns from the DC operating
 point with the tone ramped over the first nanosecond, measured over the
 last 8 RF cycles. The deck is a level deck of the p1db bench (``signoff
 sim signoff/wanswitch.toml p1db --corner ss_hot``) run without its initial
-state. The p1db bench finds no settled state at +16 dBm at ss_hot before or
-after the change (that level runs away and the settled P1dB lies between
-+15 and +16 dBm), so the operating point stands in for it. The share is
+state. Without the sinking path on ``vb`` the p1db bench found no settled
+state at +16 dBm at ss_hot before or after the change (that level ran away),
+so the operating point stood in for it. With the sinking path the level
+settles, and its device voltages are in doc/stress.rst. The share is
 the drain-source peak-to-peak swing of a device over that of its stack,
 and the gate voltages are the worst over the cycles.
 

@@ -147,11 +147,11 @@ def stress_runs(folder, skip=None):
 
 def test_power_handling_reads_the_settled_and_the_mismatch_figures(tmp_path):
     stress_runs(tmp_path)
-    rows = {row[0]: row for row in datasheet.stress(tmp_path)}
+    rows = {row[0]: row for row in datasheet.stress(tmp_path, tmp_path)}
     assert rows["ss_hot"] == ("ss_hot", "2.72", "1.29", "2.31", "2.81", "2.13", "+16")
 
 
 def test_power_handling_needs_every_stress_run(tmp_path):
     stress_runs(tmp_path, skip=("stress", "ff_hot"))
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.stress(tmp_path)
+        datasheet.stress(tmp_path, tmp_path)

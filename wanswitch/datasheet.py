@@ -31,6 +31,7 @@ PLOTS = {
     "wake": Path("doc/datasheet_wake.png"),
 }
 ESD_RUN = Path("build/esd")
+STRESS_RUN = Path("build/stress")
 LAYOUT = Path("doc/sw_core_layout.png")
 COIL_LAYOUT = Path("doc/ant_l_layout.png")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
@@ -291,13 +292,14 @@ STRESS_FIGURES = ("burst_vg_max_v", "mismatch_vg_max_v", "mismatch_vds_max_v", "
 SETTLED_STRESS = ("vg_max_v", "vds_max_v")
 
 
-def stress(run):
-    """Worst device voltages at +16 dBm at each corner: settled into 50 ohm from the p1db runs,
-    and at the start of a burst into 50 ohm and a 3:1 mismatch from the stress runs."""
+def stress(run, stress_run):
+    """Worst device voltages at +16 dBm at each corner: settled into 50 ohm from the p1db runs of
+    the sign-off run, and at the start of a burst into 50 ohm and a 3:1 mismatch from the stress
+    runs of make stress-all."""
     rows = []
     for corner in CORNERS:
         settled_figures = printed_figures(run / "spec" / "p1db" / corner / "command.log", SETTLED_STRESS)
-        burst = printed_figures(run / "spec" / "stress" / corner / "command.log", STRESS_FIGURES)
+        burst = printed_figures(stress_run / "spec" / "stress" / corner / "command.log", STRESS_FIGURES)
         rows.append((corner, *(f"{settled_figures[name]:.2f}" for name in SETTLED_STRESS),
                      *(f"{burst[name]:.2f}" for name in STRESS_FIGURES[:3]),
                      f"{burst['mismatch_survive_dbm']:+g}"))
@@ -382,7 +384,7 @@ def write(run):
     match = port_match(run)
     compressed = compression(run, values)
     strikes = esd(ESD_RUN)
-    handling = stress(run)
+    handling = stress(run, STRESS_RUN)
 
     def share(corner, name):
         value = shares.get((corner, name))

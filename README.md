@@ -88,7 +88,7 @@ The tests alone, once the build exists:
 
     make test
 
-`make test` runs the pytest suite of the measurement code, then `signoff run` on signoff/ant_l.toml (the drawn antenna inductor on its own), on signoff/sw_core.toml (the drawn core on its own) and on signoff/wanswitch.toml (every row of the specification), and then the esd bench, which no row judges. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+`make test` runs the pytest suite of the measurement code, then `signoff run` on signoff/ant_l.toml (the drawn antenna inductor on its own), on signoff/sw_core.toml (the drawn core on its own) and on signoff/wanswitch.toml (every row of the specification), and then the esd and stress benches, whose figures no row judges. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## Commands
 
@@ -103,6 +103,7 @@ The tests alone, once the build exists:
 | `make p1db MODE=tx CORNER=tt VIEW=ext` | settled TX compression at 2.441 GHz: levels 2 dB apart to +16 dBm and 1 dB apart above it, each in its settled bias state, up to the 1 dB point or +20 dBm; the 1 dB point to a quarter dB and the burst-start droop at +12, +14 and +16 dBm |
 | `make p1db-validate` | the settled P1dB at ss_hot against every level iterated and 1000 ns direct runs, outside CI (about 42 core-minutes) |
 | `make ripple CORNER=tt` | puts 20 mV peak at 10 MHz on each supply under a 0 dBm carrier and prints the sidebands |
+| `make stress-all` | the stress bench at every corner into build/stress, which `make test` runs after the esd bench |
 | `make stress CORNER=ss_hot` | worst gate-drain, gate-source and drain-source voltage of every core device at the start of a +16 dBm burst into TX, ANT into 50 ohm and into a 3:1 mismatch at four phases, and the level that the worst phase survives; the settled 50 ohm case is printed by the p1db bench (doc/stress.rst) |
 | `make wake CORNER=ss_cold` | releases power-down with a 32 MHz bench clock in the system bench and prints the time until insertion loss is within 0.2 dB of its final value, at the corner's VDD33 unless `VDD33=` is given |
 | `make detector` | detector threshold over 20 mismatch samples and detector start-up at every corner |
@@ -112,10 +113,10 @@ The tests alone, once the build exists:
 | `make model` | the behavioural model at every corner, or at `CORNER=` alone when it is given: band sweeps (Touchstone, both modes) and a table in build/model or build/model_CORNER (doc/model.rst) |
 | `make sp CORNER=tt MODE=tx VIEW=model` | the model's spot table at 2.402, 2.441 and 2.480 GHz, tagged model |
 | `make twotone` | a two-tone transistor run at tt against the model's IIP3, outside CI (about 2 core-minutes) |
-| `make datasheet` | doc/datasheet.rst and its plots from the sign-off run in build/signoff/wanswitch and the esd run in build/esd |
+| `make datasheet` | doc/datasheet.rst and its plots from the sign-off run in build/signoff/wanswitch, the esd run in build/esd and the stress run in build/stress |
 | `make em` | EM solve of the drawn ant_l (build/gds/ant_l.gds) and of IHP's measured reference coil in EMerge, in its own venv under build/em, and the fitted subcircuit models/ant_l_em.spice, outside CI (30 minutes on two cores from an empty build/em, 12.7 GiB at most; doc/ant_l_em.rst) |
 | `make esd` | the esd bench at every corner into build/esd: a 2 kV human-body strike of each polarity on ANT, supplies unpowered and up, and the worst pin, MIM and gate voltages (doc/esd.rst) |
-| `make test` | pytest, then the whole sign-off of signoff/ant_l.toml, signoff/sw_core.toml and signoff/wanswitch.toml, then `make esd` |
+| `make test` | pytest, then the whole sign-off of signoff/ant_l.toml, signoff/sw_core.toml and signoff/wanswitch.toml, then `make esd` and `make stress-all` |
 
 CORNER takes the corner names of signoff/wanswitch.limits.toml, and MODE and VIEW the values that each target runs (sp: `tx`, `rx` and `sch`, `ext`, `model`; p1db: `tx` and `sch`, `ext`; ripple and stress: TX mode on the extracted core; wake: both modes on the extracted core). A wrong value stops make before anything is built or run, with a message that names the variable and its allowed values. Each run of sp, p1db, ripple, stress and wake goes to a folder of its own under build/runs (for example build/runs/sp_tx_ss_hot_ext), and make model to build/model or build/model_CORNER. A run replaces the previous results there only when it succeeds, and a failed run is kept beside them with the suffix .failed.
 
