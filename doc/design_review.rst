@@ -174,31 +174,31 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - serious
      - The sweep goes on past +16 dBm to +20 dBm at most and finds the settled 1 dB point to a quarter dB; the burst-start droop (settled less stepped loss) is printed at +12, +14 and +16 dBm and shown in the datasheet.
      - p1db at every corner (``p1db_dbm``, ``droop_12_db``, ``droop_14_db``, ``droop_16_db``); tests/test_settled.py
-     - DROOP_STATUS
+     - met: settled P1dB printed +16.5 (ss_hot, 1 dB point +16.72 dBm), +17.75 (ss_cold) and +18.5 dBm (tt), and above +19 dBm at ff_hot, where +20 dBm did not settle (pending); droop at +16 dBm 0.01 to 0.27 dB (fresh-clone run of ddde13d)
    * - N4
      - The two-device stacks did not share the off-state swing: each midpoint carries both devices' junction capacitance to the grounded body, so the upper device of the off TX shunt stack took 86% of the swing at +16 dBm and reached -3.11 V gate to drain against the process's 3.3 V.
      - serious
      - A 6 um square cap_cmim (55 fF) across the upper device of each shunt stack (doc/rf_design.rst); a stress bench of every core device's gate-drain, gate-source and drain-source voltage at +16 dBm into 50 ohm and into a 3:1 mismatch at four phases, with the project's own row on the gate voltage.
      - stress bench at every corner (row ``stress_gate``); ``signoff run signoff/sw_core.toml``; sp_tx and sp_rx at every corner
-     - STRESS_STATUS
+     - met: the upper TX shunt device takes 49% of its stack's swing at +16 dBm (doc/rf_design.rst); settled worst gate voltage 2.43 to 2.72 V over the corners into 50 ohm, against 3.3 V (fresh-clone run of ddde13d)
    * - M2
      - A stiff ``vb`` sized for the settled 1 uA would have failed, because that current flows only after ``vb`` has risen, and an NMOS follower cannot sink it; the plan then kept ``vb`` passive.
      - serious
      - Superseded by P1: ``vb`` is held by a PMOS sinking path that conducts only above its settled value and sinks whatever is rectified, sized from the 2 to 4 uA measured at +16 dBm.
      - p1db at every corner; startup (``sink_na``)
-     - SINK_STATUS
+     - met: 0.29 to 2.68 uA rectified at +16 dBm settled with ``vb`` at 1.08 to 1.24 V; at most 78 nA in the sinking path through precharge and wake (fresh-clone run of ddde13d)
    * - M3
      - Capacitance across the lower device of an off stack makes the split worse (about 92% on the upper device).
      - serious
      - The capacitor is across the upper device. The series stacks are not balanced, because the stress bench holds their gate voltage within 3.3 V into 50 ohm.
      - stress bench; AC split run in doc/rf_design.rst
-     - SPLIT_STATUS
+     - met: shunt stacks balanced; the off RX series stack's upper device reaches -2.31 V gate to drain at ss_hot, settled, within 3.3 V (fresh-clone run of ddde13d)
    * - P1
      - With the coil on the pin the settled bias ran away at ss_hot at +16 dBm (loss climbing from 1.99 to 3.40 dB over six runs), so the settled P1dB lay between +15 and +16 dBm against the plan's +16 dBm target.
      - serious
      - A sinking path on ``vb`` (hv PMOS 80/1 um to VSS, gate from a replica one string unit above the tap); the p1db bench takes each state from an operating point with the injected current in place; a project goal of +16 dBm on the settled P1dB.
      - p1db at every corner and the goal on ``spec.p1db_tx``; the lever runs at ss_hot in doc/p1db.rst; startup at every corner (``sink_na``); detector
-     - P1_STATUS
+     - met: the goal of +16 dBm holds at every corner, with no runaway at or below the printed figure; lever table in doc/p1db.rst (fresh-clone run of ddde13d)
    * - Q1
      - Raising the RF nodes' bias point does not remove the runaway and fails the loss row (about 1.84 dB at 0.48 VDD33, ss_hot).
      - serious
@@ -210,4 +210,4 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - serious
      - The series string keeps its 20 units; the sinking path stiffens ``vb`` only above its settled value and draws 0.02 to 0.08 uA more from the string.
      - detector (20 samples at tt), lever table in doc/p1db.rst (threshold at ss_hot 87.59% before, 87.75% after)
-     - DET_STATUS
+     - met: 86.3 to 88.7% over 20 samples at tt, against 86.3 to 88.8% without the sinking path (fresh-clone run of ddde13d)

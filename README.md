@@ -25,38 +25,40 @@ The switch is built from sg13_hv_nmos stacks on the grounded substrate. No negat
 
 ## Results
 
-Every figure below comes from `bash .ci/run` in a fresh clone of commit 82f8e9c, run on two cores (`taskset -c 0,1`) with an empty HOME, with its `signoff run` on all three configurations and `make esd`. The switch core is its drawn and extracted layout (capacitance only) and ant_l is the drawn coil, simulated through its EM-derived subcircuit, in every RF bench. The drivers, the bias, the detector and the sequencer stay schematic, which is why signoff's own table tags the rows "schematic". The RF and ripple rows ran at all four corners, the system bench at every corner with VDD33 at 3.0 and 3.6 V, and the detector threshold over 20 fixed-seed mismatch samples at tt. signoff/ant_l.toml, signoff/sw_core.toml and signoff/wanswitch.toml all ended SIGNOFF PASS, and all five planted faults (fault_coil in ant_l.toml, fault_layout in sw_core.toml, fault_circuit, fault_circuit_model and fault_logic) were caught. The power-down current is a stretch row, which gates nothing, and stays missed.
+Every figure below comes from `bash .ci/run` in a fresh clone of commit ddde13d, run on two cores (`taskset -c 0,1`) with an empty HOME, with its `signoff run` on all three configurations, `make esd` and `make stress-all`. The switch core is its drawn and extracted layout (capacitance only) and ant_l is the drawn coil, simulated through its EM-derived subcircuit, in every RF bench. The drivers, the bias, the detector and the sequencer stay schematic, which is why signoff's own table tags the rows "schematic". The RF, P1dB and ripple rows ran at all four corners, the system bench at every corner with VDD33 at 3.0 and 3.6 V, and the detector threshold over 20 fixed-seed mismatch samples at tt. signoff/ant_l.toml, signoff/sw_core.toml and signoff/wanswitch.toml all ended SIGNOFF PASS, the goal of +16 dBm on the settled P1dB held, and all five planted faults (fault_coil in ant_l.toml, fault_layout in sw_core.toml, fault_circuit, fault_circuit_model and fault_logic) were caught. The power-down current is a stretch row, which gates nothing, and stays missed.
 
 | figure | limit | worst | corner | view |
 |---|---|---|---|---|
-| insertion loss TX to ANT, worst in band | 1.8 dB max | 1.50 dB | ss_hot | extracted core, drawn coil |
-| insertion loss ANT to RX, worst in band | 1.8 dB max | 1.50 dB | ss_hot | extracted core, drawn coil |
-| isolation to the off throw, worst in band, both modes | 25 dB min | 43.8 dB | ss_hot | extracted core, drawn coil |
-| antenna S11, worst in band, both modes | -10 dB max | -16.0 dB | ss_cold | extracted core, drawn coil |
-| TX input P1dB at 2.441 GHz, settled bias | +12 dBm min | +15 dBm, the lower end of a 1 dB point between +15 and +16 dBm; at the other corners no 1 dB compression up to the +16 dBm ceiling | ss_hot | extracted core, drawn coil |
-| ripple sideband, 20 mV at 10 MHz on VDD33 | -60 dBc max | -78.8 dBc | ss_hot | extracted core, drawn coil |
-| ripple sideband, 20 mV at 10 MHz on VDD12 | -60 dBc max | -113.9 dBc | ff_hot | extracted core, drawn coil |
+| insertion loss TX to ANT, worst in band | 1.8 dB max | 1.52 dB | ss_hot | extracted core, drawn coil |
+| insertion loss ANT to RX, worst in band | 1.8 dB max | 1.52 dB | ss_hot | extracted core, drawn coil |
+| isolation to the off throw, worst in band, both modes | 25 dB min | 43.9 dB | ss_hot | extracted core, drawn coil |
+| antenna S11, worst in band, both modes | -10 dB max | -15.5 dB | ss_cold | extracted core, drawn coil |
+| TX input P1dB at 2.441 GHz, settled bias (goal +16 dBm) | +12 dBm min | +16.5 dBm (1 dB point at +16.72 dBm); +17.75 at ss_cold, +18.5 at tt, above +19 at ff_hot | ss_hot | extracted core, drawn coil |
+| burst-start droop at +16 dBm (settled less stepped loss), no limit | | 0.27 dB | ss_hot | extracted core, drawn coil |
+| worst gate voltage of a core device, +16 dBm into 50 ohm, settled (own row) | 3.3 V max | 2.72 V | ss_hot | extracted core, drawn coil |
+| ripple sideband, 20 mV at 10 MHz on VDD33 | -60 dBc max | -79.1 dBc | ss_hot | extracted core, drawn coil |
+| ripple sideband, 20 mV at 10 MHz on VDD12 | -60 dBc max | -115.7 dBc | ss_hot | extracted core, drawn coil |
 | wake-up to loss within 0.2 dB of final | 20 us max | 2.50 us | every corner | extracted core, drawn coil |
 | whole-circuit function errors | 0 | 0 | every corner, VDD33 3.0 and 3.6 V | extracted core, drawn coil |
-| detector threshold, 20 mismatch samples | 80 to 97% | 86.3 to 88.8% | tt | extracted core, drawn coil |
+| detector threshold, 20 mismatch samples | 80 to 97% | 86.3 to 88.7% | tt | extracted core, drawn coil |
 | detector start-up | 5 us max | 0.46 us | ss_hot, VDD33 3.0 V | extracted core, drawn coil |
-| total active current | 30 uA max | 13.3 uA | tt | extracted core, drawn coil |
+| total active current | 30 uA max | 13.4 uA | tt | extracted core, drawn coil |
 | power-down current (stretch) | 100 nA max | 1661 nA, missed | ff_hot | extracted core, drawn coil |
 | quality factor of ant_l at 2.441 GHz (ant_l.toml) | 10 min | 13.2 | ss_hot, ff_hot | drawn coil, EM-derived |
 | isolation of the core alone (sw_core.toml) | 25 dB min | 44.7 dB | ss_hot | layout |
-| model against transistors, insertion loss at 2.441 GHz | 0.2 dB max | 0.009 dB | ff_hot | model against extracted core and drawn coil |
-| two-tone IIP3 of the TX path (stretch) | +25 dBm min | +31.5 dBm | ss_hot | model |
+| model against transistors, insertion loss at 2.441 GHz | 0.2 dB max | 0.008 dB | ff_hot | model against extracted core and drawn coil |
+| two-tone IIP3 of the TX path (stretch) | +25 dBm min | +31.4 dBm | ss_hot | model |
 | self-checking sequencer bench, failures | 0 | 0 | tt | RTL |
 | outputs unknown after reset, Icarus | 0 | 0 | tt | RTL |
 | stock OpenROAD flow, routed DRC and antenna violations | 0 | 0 | slow and fast | routed sequencer |
 | setup slack, 5% derate, 32 MHz | 0 ns min | 2.99 ns | slow | routed sequencer |
 | hold slack, 5% derate | 0 ns min | 0.12 ns | fast | routed sequencer |
 
-The same run printed these figures, which no row judges: S22 of the throw in use -12.1 dB at worst (ss_hot), and under a 2 kV human-body strike on ANT at most 8.2 V at the pin, 5.2 V across a MIM and 5.8 V from a gate to its source or drain (doc/esd.rst). The power-down current is almost all leakage of the sequencer's kit cells on VDD12 at 85 C (1632 nA), see doc/failures/seq_leakage_ff_hot.rst. The open items, with their reasons, are in signoff/pending.
+The same run printed these figures, which no row judges: S22 of the throw in use -11.7 dB at worst (ss_hot); at the start of a +16 dBm burst into a 3:1 mismatch at four phases a worst gate voltage of 2.81 to 3.09 V over the corners, within 3.3 V at +16 dBm at every corner (doc/stress.rst); through precharge and wake at most 78 nA in the sinking path on vb (ff_hot, the startup bench's `sink_na`); and under a 2 kV human-body strike on ANT at most 8.2 V at the pin, 5.2 V across a MIM and 5.8 V from a gate to its source or drain (doc/esd.rst). The power-down current is almost all leakage of the sequencer's kit cells on VDD12 at 85 C (1632 nA), see doc/failures/seq_leakage_ff_hot.rst. At ff_hot the p1db bench prints +19 dBm as a lower bound, because +20 dBm did not settle, which stands in signoff/pending. The open items, with their reasons, are in signoff/pending.
 
 ### CI time
 
-The same run took 30 minutes on two cores and 56.4 core-minutes (user and system time of the whole `.ci/run`), within the 100 core-minutes that CI allows. The bench figures below are the CPU time of each bench's processes in that run, read from /proc every 2 s by a short script outside the project, so runs shorter than 2 s are missed (the coil bench's are). The flow's processes work in the stock flow's own folder, which the sampling did not cover, so its figure is from runs of the bench alone. The rest is the build, the venv, pytest, and the sign-off of ant_l and sw_core (DRC, LVS, extraction and their benches).
+The fresh-clone run of ddde13d took 54 minutes on two cores and 101.5 core-minutes (user and system time of the whole `.ci/run`) on a host whose processor reports 2.0 GHz, over the 100 core-minutes that CI allows; this stands in signoff/pending. Sampled from /proc every 2 s in that run: p1db 26.4, system 19.6, current 14.6, esd 9.2, ripple 6.7, detector 3.6, stress 2.7, startup 2.5, model 1.9, faults 1.0, sp_tx and sp_rx 1.1, the sign-off of ant_l and sw_core 1.2; the flow is not sampled. The table below is the earlier run of 82f8e9c on a faster host.
 
 | bench | runs | core-minutes |
 |---|---|---|
