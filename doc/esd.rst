@@ -37,8 +37,7 @@ Results
 From ``bash .ci/run`` in a fresh clone of commit ddde13d (build/esd), on the
 core with the balancing capacitors across the upper shunt devices and the
 sinking path on ``vb``. Every figure equals that of the run of 82f8e9c,
-before both changes, to the 0.01 V shown, because the strike returns
-through ant_l at the pin and the new capacitors sit at the throw nodes:
+before both changes, to the 0.01 V shown:
 
 ======= ======= ============ ===================== ==================
 corner  pin V   across a MIM gate to source or     worst gate above

@@ -58,7 +58,7 @@ The same run printed these figures, which no row judges: S22 of the throw in use
 
 ### CI time
 
-The fresh-clone run of ddde13d took 54 minutes on two cores and 101.5 core-minutes (user and system time of the whole `.ci/run`) on a host whose processor reports 2.0 GHz, over the 100 core-minutes that CI allows; this stands in signoff/pending. Sampled from /proc every 2 s in that run: p1db 26.4, system 19.6, current 14.6, esd 9.2, ripple 6.7, detector 3.6, stress 2.7, startup 2.5, model 1.9, faults 1.0, sp_tx and sp_rx 1.1, the sign-off of ant_l and sw_core 1.2; the flow is not sampled. The table below is the earlier run of 82f8e9c on a faster host.
+The fresh-clone run of ddde13d took 54 minutes on two cores and 101.5 core-minutes (user and system time of the whole `.ci/run`) on a host whose processor reports 2.0 GHz, over the 100 core-minutes that CI allows; this stands in signoff/pending. Sampled from /proc every 2 s in that run: p1db 26.4, system 19.6, current 14.6, esd 9.2, ripple 6.7, detector 3.6, stress about 2.7 (its ngspice processes, which the sampling left unlabelled), startup 2.5, model 1.9, faults 1.0, sp_tx and sp_rx 1.1, the sign-off of ant_l and sw_core 1.2; the flow is not sampled. The table below is the earlier run of 82f8e9c on a faster host.
 
 | bench | runs | core-minutes |
 |---|---|---|
