@@ -23,7 +23,18 @@ charged capacitor is a step of the strike voltage behind the uncharged
 loaded by 50 ohm, in four cases: each polarity with the supplies at 0 V,
 and each polarity with the supplies up and the switch in TX mode. Each
 transient runs 305 ns, two time constants of the discharge, which holds
-every peak. The bench finds every cap_cmim and sg13_hv_nmos of sw_core in
+every peak, with the step held to at most 1 ns. In the raw files of the
+fresh-clone run of ddde13d the three figures peak within about 1 ns of the
+strike's onset at 5 ns, where the truncation error sets a shorter step;
+the later maxima of single cases (gate to body in the negative strike with
+the supplies up, at about 120 ns) are lower and vary slowly. Without the
+bound the step limit was the print step of 0.1 ns, and about three
+quarters of each case's 3,100 to 3,400 time points fell after 60 ns. With
+it, a run at ff_hot took 400 to 670 points a case and 45 s for the four
+cases, and printed every figure within 5 mV of that run at that corner
+(pin 8.083 V against 8.087 V, gate 5.605 V against 5.610 V, MIM 5.221 V
+against 5.223 V); the time of the worst gate above 3.3 V read 0.5 ns
+against 0.6 ns. The bench finds every cap_cmim and sg13_hv_nmos of sw_core in
 the netlist that it simulates and prints the worst voltage across any MIM,
 the worst gate to source or drain voltage of any device, and the worst
 pin voltage.

@@ -22,6 +22,10 @@ FIGURES = ("mim_v", "gate_v", "pin_v")
 CASES = tuple((polarity, powered) for powered in (0, 1) for polarity in (1, -1))
 # the strike decays with 150 ns, and every peak falls in its first tens of ns
 STOP_NS = 305
+# step bound: the figures peak within about 1 ns of the strike, where the truncation error sets
+# a shorter step, and the tail only decays; the print step of 0.1 ns as the bound put three
+# quarters of the points on the tail (doc/esd.rst)
+TMAX_NS = 1
 HBM_OHMS = 1.5e3
 GATE_RATING = 3.3
 
@@ -77,7 +81,7 @@ def deck(header, netlist, names):
     runs = []
     for number, (polarity, powered) in enumerate(CASES):
         runs += [f"alterparam polarity={polarity}", f"alterparam powered={powered}", "reset",
-                 f"tran 0.1n {STOP_NS}n", f"write esd_{number}.raw"]
+                 f"tran 0.1n {STOP_NS}n 0 {TMAX_NS}n", f"write esd_{number}.raw"]
     return Template(DECK.read_text()).substitute(header=header, netlist=netlist, saves=saves,
                                                  runs="\n".join(runs))
 
