@@ -101,8 +101,9 @@ Method
    junction conducts, and the substrate current of the devices pulls the
    nodes down) is taken as it is. The first I of a level carries on the
    growth per dB of the last two settled levels, at most 2.8 per dB. Above
-   +16 dBm a guess below zero is taken as zero, because there a run that
-   reads no rectified current started too high.
+   +16 dBm no guess goes below the current that the level below settled
+   at: at the same bias a stronger tone rectifies more, so a run that reads
+   less started too high, and the next starts from that floor.
 5. The iteration stops when the remaining error of ``vb`` moves the loss
    by under 0.02 dB (0.04 dB above +16 dBm, where the levels only place the
    1 dB point), on the loss slope of the last two runs (2 dB/V after the
@@ -113,24 +114,24 @@ Method
    of ``vb`` is the distance between the operating points of this run's
    injection and the next one. A level up to +16 dBm that needs more than
    eight runs fails the bench, unless its bias runs away (step 6). Above
-   +16 dBm a level gets four runs, and one that does not settle in them
-   ends the sweep (step 8).
+   +16 dBm a level also gets eight runs, and one that does not settle in
+   them ends the sweep (step 8).
 6. A level runs away when every one of its runs rectifies more than its
    injection and the loss rises with the injection until it is 1 dB above
    that of 0 dBm. The lifted bias takes gate drive from the on devices, the
    loss and the swing on the inner nodes grow, and the junctions rectify
    still more, so the settled state lies beyond the last run and
    compresses by more than 1 dB.
-7. Above +16 dBm the sweep goes on 2 dB at a time, or 1 dB once a level
-   compresses by 0.4 dB, up to +20 dBm at most. When a settled level
-   compresses by 1 dB or more, or runs away, 2 dB above the last settled
-   level, the level between them is settled too, and the sweep stops.
+7. Above +16 dBm the sweep goes on 1 dB at a time, up to +20 dBm at most,
+   and stops at the first level that compresses by 1 dB or more once
+   settled, or runs away. Where that happens 2 dB above the last settled
+   level (at +16 dBm or below), the level between them is settled too.
 8. The input P1dB is interpolated linearly between the two settled levels
    around the point where the loss is 1 dB above that of 0 dBm, and printed
    to 0.25 dB below it. Where a level ran away first, the 1 dB point lies
    between the last settled level and that level, and the bench prints the
    last settled level as its lower end. Where a level above +16 dBm does not
-   settle in its four runs, the last settled level compresses by less than
+   settle in its eight runs, the last settled level compresses by less than
    1 dB and is printed as a lower bound. Where no level reaches 1 dB up to
    +20 dBm, the bench prints that ceiling. The bench says which case it
    printed.

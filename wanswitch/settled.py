@@ -98,7 +98,9 @@ NODE_VOLTS = (6e-3, 12e-3)
 NODE_ABOVE_VOLTS = (20e-3, 25e-3)
 JUNCTION_VOLTS = 0.035
 MAX_RUNS = 8
-MAX_RUNS_ABOVE = 4
+# above PLAN_TOP as many: at ff_hot +20 dBm brackets its current in four runs from the floor of
+# the level below and settles in the eighth (doc/failures/p1db_levels_above_16.rst)
+MAX_RUNS_ABOVE = 8
 GROWTH = 10 ** 0.1
 MAX_GROWTH = 10 ** 0.45
 
@@ -331,13 +333,14 @@ def staircase(bench, levels=LEVELS):
 
 
 def settle_level(bench, level, injection, shift, found, reference_loss, loss_db=LOSS_DB, runs_allowed=MAX_RUNS,
-                 node_volts=NODE_VOLTS):
+                 node_volts=NODE_VOLTS, floor=0.0):
     """Iterate one level until its slow nodes receive no net mean current.
 
     shift is the rise of each slow node's mean over its starting value that the tone brings,
     and found the run whose node means place the midpoints, both from the level below or the
     staircase at first. reference_loss is the small-signal loss, against which a level that
-    runs away is recognised.
+    runs away is recognised. floor is the injection that a level below settled at: at the same
+    bias a stronger tone rectifies more, so no level settles below it.
     """
     trials, runs, history = [], [], []
     for attempt in range(runs_allowed):
@@ -355,8 +358,9 @@ def settle_level(bench, level, injection, shift, found, reference_loss, loss_db=
         history.append((injection, found["rectified"], level - found["pout"]))
         following = p1db.next_injection(trials, per_amp["vb"], JUNCTION_VOLTS)
         if level > PLAN_TOP:
-            # far above the onset a run that reads no rectified current started too high
-            following = max(following, 0.0)
+            # far above the onset a run that reads less rectified current than the level below
+            # settled at started too high, and the next starts from that floor, not from zero
+            following = max(following, floor)
         tolerance = p1db.bias_tolerance(runs, loss_db, SENSITIVITY_DB_PER_VOLT, TOLERANCE_VOLTS)
         node_tolerance = min(max(1.5 * tolerance, node_volts[0]), node_volts[1])
         # the network is stiff only once the sinking path conducts, so the bias error is read
@@ -436,10 +440,12 @@ def sweep(bench, every_level=False):
         else:
             shift = {key: GROWTH ** (level - found["level"]) * value for key, value in shift.items()}
         below = settled[-1]["level"] if settled else None
+        floor = max((done["injection"] for done in settled if done["level"] < level), default=0.0)
         try:
             result, shift = settle_level(bench, level, first_guess(level, settled, step, per_amp), shift, found,
                                          reference_loss, *((LOSS_DB, MAX_RUNS, NODE_VOLTS) if level <= PLAN_TOP
-                                                           else (LOSS_ABOVE_DB, MAX_RUNS_ABOVE, NODE_ABOVE_VOLTS)))
+                                                           else (LOSS_ABOVE_DB, MAX_RUNS_ABOVE, NODE_ABOVE_VOLTS)),
+                                         floor=floor)
         except Unsettled as error:
             if level <= PLAN_TOP:
                 raise
