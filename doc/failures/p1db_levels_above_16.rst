@@ -35,3 +35,20 @@ With these, the fresh-clone CI run of commit 0267b30 settled every level
 up to the 1 dB point at tt, ss_hot and ss_cold (+18.5, +16.5 and
 +17.75 dBm printed). At ff_hot +20 dBm still did not settle in its five
 runs, so +19 dBm, 0.74 dB compressed, is printed as a lower bound there.
+
+At ff_hot +20 dBm then kept failing in the fresh-clone run of ddde13d,
+which gave a level above +16 dBm four runs. Its first run stood for
+94.7 uA, read -7.5 uA, and the next guess, held at zero, put ``vb`` back
+near its unloaded value, where +20 dBm read 3,046 uA; the runs that
+followed crept up from 1.3 to 11.3 uA and ran out of their four. At the same bias a
+stronger tone rectifies more, so no level settles below the current that
+the level below settled at (34.1 uA at +19 dBm). With that floor on every
+guess above +16 dBm, a run at ff_hot of the code of commit 32acf43
+(``signoff sim signoff/wanswitch.toml p1db --corner ff_hot``) bracketed
+the answer between 55.8 and 86.7 uA in four runs and settled +20 dBm in
+its eighth at 66.0 uA, a loss of 2.966 dB, 1.78 dB above that of 0 dBm,
+so the bench printed +19.25 dBm, the interpolated +19.252 dBm to the
+quarter dB below. A level above +16 dBm now gets eight runs, as one at or
+below it does. The floor binds at no other level of the runs of ddde13d at
+tt, ss_hot and ss_cold, read from their logs, and the extra runs cost
+about 1.4 core-minutes at ff_hot (9.0 against 7.6 minutes alone).
