@@ -3,8 +3,9 @@
     python -m wanswitch.drift RUN_FOLDER NANOSECONDS [LEVEL ...]
 
 RUN_FOLDER is one corner's run folder of the p1db bench, which holds settled.json and the decks
-of its runs. Without levels, the runs start at the compression onset (the first level whose
-junctions clamp in the staircase) and at the highest level.
+of its runs. Without levels, the runs start at +16 dBm, the top of the bench's plan, and at the
+highest settled level, where the bench iterated them; the levels 2 dB apart below the plan's top
+do not always include the compression onset, so it is not a default.
 """
 
 import json
@@ -27,9 +28,12 @@ WINDOWS = 20
 
 
 def default_levels(record):
-    clamping = [step["level"] for step in record["unsettled"] if step["rectified"] > settled.CLAMPING_AMPS]
+    iterated = {step["level"] for step in record["settled"] if step.get("attempt")}
     top = record["settled"][-1]["level"]
-    return sorted({clamping[0], top}) if clamping else [top]
+    levels = sorted(level for level in {settled.PLAN_TOP, top} if level in iterated)
+    if not levels:
+        raise ValueError("the bench iterated neither +16 dBm nor its highest settled level")
+    return levels
 
 
 def stretch(folder, step, nanoseconds):
