@@ -1,11 +1,12 @@
 """make p1db-validate: long direct runs started from the p1db bench's settled states.
 
-    python -m wanswitch.drift RUN_FOLDER NANOSECONDS [LEVEL ...]
+    python -m wanswitch.drift RUN_FOLDER NANOSECONDS [LEVEL ...] [--read]
 
 RUN_FOLDER is one corner's run folder of the p1db bench, which holds settled.json and the decks
 of its runs. Without levels, the runs start at +16 dBm, the top of the bench's plan, and at the
 highest settled level, where the bench iterated them; the levels 2 dB apart below the plan's top
-do not always include the compression onset, so it is not a default.
+do not always include the compression onset, so it is not a default. With --read the long runs
+are not repeated, and the raw files that an earlier call left in RUN_FOLDER are read again.
 """
 
 import json
@@ -86,13 +87,29 @@ def windows(raw, level, nanoseconds):
     return rows
 
 
-def remaining(rows, origin, per_amp):
-    """Loss change still to come after the run, from its drift over the second half.
+def rate(rows):
+    """Loss drift in dB per second over rows, and the time at their middle."""
+    seconds = np.array([row["ns"] for row in rows]) * 1e-9
+    return float(np.polyfit(seconds, [row["loss"] for row in rows], 1)[0]), float(np.mean(seconds))
 
-    The bias approaches its settled state with the time constant of the slow capacitance
-    against the bias network and the conducting junctions; the capacitance is what the net
-    current into the slow nodes needs for the drift of vb that the run shows.
+
+def remaining(rows, origin, per_amp):
+    """Loss change still to come after the run, with the drift rate and the time constant used.
+
+    Where the drift decays between the third and the last quarter of the run, the loss settles
+    exponentially with the time constant of that decay, and what is still to come is the last
+    quarter's rate times it, which overstates it a little since the rate falls further before
+    the end. Where the drift does not decay, the time constant is that of the slow capacitance
+    against the bias network at zero injection and the conducting junctions; with the sinking
+    path conducting, the network is far stiffer than that, so this estimate is large.
     """
+    quarter = rows[-1]["ns"] / 4
+    third = [row for row in rows if 2 * quarter <= row["ns"] <= 3 * quarter]
+    last = [row for row in rows if row["ns"] >= 3 * quarter]
+    (before, at_before), (after, at_after) = rate(third), rate(last)
+    if before * after > 0 and abs(after) < abs(before):
+        tau = (at_after - at_before) / np.log(before / after)
+        return float(after * tau), after, float(tau)
     half = [row for row in rows if row["ns"] >= rows[-1]["ns"] / 2]
     seconds = np.array([row["ns"] for row in half]) * 1e-9
     loss_rate = np.polyfit(seconds, [row["loss"] for row in half], 1)[0]
@@ -101,7 +118,7 @@ def remaining(rows, origin, per_amp):
     network = (float(np.mean([row["vb"] for row in half])) - origin["vb"]) / per_amp["vb"]
     conductance = max(rectified, 0.0) / settled.JUNCTION_VOLTS + 1 / per_amp["vb"]
     if abs(vb_rate) < 1e-3:
-        return 0.0, loss_rate, 0.0
+        return 0.0, float(loss_rate), 0.0
     capacitance = abs(rectified - network) / abs(vb_rate)
     tau = capacitance / conductance
     return float(loss_rate * tau), float(loss_rate), float(tau)
@@ -111,6 +128,8 @@ def main(argv):
     if len(argv) < 2:
         print(__doc__, file=sys.stderr)
         return 2
+    again = "--read" in argv
+    argv = [arg for arg in argv if arg != "--read"]
     folder = Path(argv[0]).resolve()
     nanoseconds = float(argv[1])
     record = json.loads((folder / "settled.json").read_text())
@@ -119,11 +138,15 @@ def main(argv):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.parents[2] / "spice"))
 
     began = time.time()
-    names = [stretch(folder, steps[level], nanoseconds) for level in levels]
-    failed = simulate(folder, names, environment)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    lines = [f"{len(names)} runs of {nanoseconds:g} ns in {folder}: {(time.time() - began) / 60:.1f} minutes, "
-             f"{(usage.ru_utime + usage.ru_stime) / 60:.1f} core-minutes"]
+    if again:
+        names, failed = [f"drift{level:02d}" for level in levels], []
+        lines = [f"{len(names)} runs of {nanoseconds:g} ns in {folder}, read again from their raw files"]
+    else:
+        names = [stretch(folder, steps[level], nanoseconds) for level in levels]
+        failed = simulate(folder, names, environment)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        lines = [f"{len(names)} runs of {nanoseconds:g} ns in {folder}: {(time.time() - began) / 60:.1f} minutes, "
+                 f"{(usage.ru_utime + usage.ru_stime) / 60:.1f} core-minutes"]
     if failed:
         print("\n".join(lines))
         print(f"ngspice failed on {', '.join(failed)}", file=sys.stderr)
@@ -142,11 +165,11 @@ def main(argv):
                   f"{row['rectified'] * 1e6:13.3f}" for row in rows]
         moved = rows[-1]["loss"] - rows[0]["loss"]
         largest = max((row["loss"] - rows[0]["loss"] for row in rows), key=abs)
-        still, rate, tau = remaining(rows, record["origin"], record["per_amp"])
+        still, drift, tau = remaining(rows, record["origin"], record["per_amp"])
         settles = moved + still
         worst = max(worst, abs(largest), abs(settles))
         lines.append(f"{level} dBm: loss {rows[0]['loss']:.3f} dB at the start, moved {moved:+.4f} dB by the end "
-                     f"(at most {largest:+.4f}), drifting {rate * 1e-6:+.4f} dB/us with a time constant of "
+                     f"(at most {largest:+.4f}), drifting {drift * 1e-6:+.4f} dB/us with a time constant of "
                      f"{tau * 1e6:.1f} us, so {settles:+.4f} dB from the start once settled")
     verdict = "within" if worst <= LIMIT_DB else "beyond"
     lines.append(f"largest change {worst:.4f} dB, {verdict} the {LIMIT_DB} dB allowed")
