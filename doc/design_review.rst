@@ -174,7 +174,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - serious
      - The sweep goes on past +16 dBm to +20 dBm at most and finds the settled 1 dB point to a quarter dB; the burst-start droop (settled less stepped loss) is printed at +12, +14 and +16 dBm and shown in the datasheet.
      - p1db at every corner (``p1db_dbm``, ``droop_12_db``, ``droop_14_db``, ``droop_16_db``); tests/test_settled.py
-     - met: settled P1dB printed +16.5 (ss_hot, 1 dB point +16.72 dBm), +17.75 (ss_cold) and +18.5 dBm (tt), and above +19 dBm at ff_hot, where +20 dBm did not settle (pending); droop at +16 dBm 0.01 to 0.27 dB (fresh-clone run of ddde13d)
+     - met: settled P1dB printed +16.5 (ss_hot, 1 dB point +16.72 dBm), +17.75 (ss_cold), +18.5 (tt) and +19.25 dBm (ff_hot); droop at +16 dBm 0.01 to 0.27 dB (fresh-clone run of 8c72004); at ss_hot 1000 ns runs from the settled state moved the loss by -0.011 dB at +16 dBm and -0.033 dB at +17 dBm once settled (``make p1db-validate``, doc/p1db.rst)
    * - N4
      - The two-device stacks did not share the off-state swing: each midpoint carries both devices' junction capacitance to the grounded body, so the upper device of the off TX shunt stack took 86% of the swing at +16 dBm and reached -3.11 V gate to drain against the process's 3.3 V.
      - serious

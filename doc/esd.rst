@@ -45,19 +45,21 @@ it after the sign-off, because no row of the specification judges it.
 Results
 -------
 
-From ``bash .ci/run`` in a fresh clone of commit ddde13d (build/esd), on the
+From ``bash .ci/run`` in a fresh clone of commit 8c72004 (build/esd), on the
 core with the balancing capacitors across the upper shunt devices and the
-sinking path on ``vb``. Every figure equals that of the run of 82f8e9c,
-before both changes, to the 0.01 V shown:
+sinking path on ``vb``, with the 1 ns step bound. Against the run of
+ddde13d, with the 0.1 ns bound on the same circuit, the voltages moved by
+at most 5 mV, and the time above 3.3 V by 0.1 ns at ff_hot. The time is
+the longest of the four cases:
 
 ======= ======= ============ ===================== ==================
 corner  pin V   across a MIM gate to source or     worst gate above
                 V            drain V               3.3 V, ns
 ======= ======= ============ ===================== ==================
-tt      8.04    4.76         5.60                  0.5
+tt      8.05    4.76         5.60                  0.4
 ss_hot  8.18    5.05         5.77                  0.7
 ss_cold 8.00    4.39         5.59                  0.4
-ff_hot  8.09    5.22         5.61                  0.7
+ff_hot  8.08    5.22         5.61                  0.6
 ======= ======= ============ ===================== ==================
 
 The peak current is 1.30 A in every case. The pin's peak comes in the

@@ -237,31 +237,33 @@ Results
 
 Settled loss and P1dB on the extracted core and the drawn coil, with the
 sinking path and the balanced shunt stacks, from the fresh-clone
-``.ci/run`` of commit 0267b30 (``signoff run signoff/wanswitch.toml``, one
+``.ci/run`` of commit 8c72004 (``signoff run signoff/wanswitch.toml``, one
 run per corner)::
 
    signoff sim signoff/wanswitch.toml p1db --corner CORNER
 
-======== ======= ======= ======= ======= ======= ======= =========== ======== ==========
-corner   loss    loss    loss    loss    loss    loss    printed     droop    runs
-         0 dBm   +14     +16     +17     +18     +19     P1dB        +16 dBm
-======== ======= ======= ======= ======= ======= ======= =========== ======== ==========
-tt       1.134   1.197   1.241   1.338   1.654   2.456   +18.5       0.014    16
-ss_hot   1.503   1.643   1.996   2.696                   +16.5       0.269    10
-ss_cold  1.142   1.246   1.349   1.551   2.210           +17.75      0.067    12
-ff_hot   1.190   1.234   1.277   1.339   1.483   1.928   +19 (bound) 0.012    11
-======== ======= ======= ======= ======= ======= ======= =========== ======== ==========
+======== ======= ======= ======= ======= ======= ======= ======= ========= ======== =====
+corner   loss    loss    loss    loss    loss    loss    loss    printed   droop    runs
+         0 dBm   +14     +16     +17     +18     +19     +20     P1dB      +16 dBm
+======== ======= ======= ======= ======= ======= ======= ======= ========= ======== =====
+tt       1.134   1.197   1.241   1.338   1.654   2.456           +18.5     0.014    16
+ss_hot   1.503   1.643   1.996   2.696                           +16.5     0.269    10
+ss_cold  1.142   1.246   1.349   1.551   2.210                   +17.75    0.067    12
+ff_hot   1.190   1.234   1.277   1.339   1.483   1.928   2.966   +19.25    0.012    19
+======== ======= ======= ======= ======= ======= ======= ======= ========= ======== =====
 
 Losses are in dB at the settled state of each level, the droop is the
 settled loss less the stepped one at +16 dBm, and runs are the single-level
 runs after the staircase. The interpolated 1 dB points are +18.60 dBm (tt),
-+16.72 dBm (ss_hot) and +17.90 dBm (ss_cold), printed to the quarter dB
-below. At ff_hot +19 dBm settles 0.74 dB above the loss at 0 dBm and
-+20 dBm did not settle in five runs, so the bench prints +19 dBm as a lower
-bound. The goal of +16 dBm holds at every corner, and no level at or below
-the printed figure runs away. At +16 dBm the sinking path holds ``vb`` at
-1.133 V (tt), 1.198 V (ss_hot), 1.081 V (ss_cold) and 1.241 V (ff_hot),
-with 0.29, 2.68, 0.38 and 0.49 uA rectified.
++16.72 dBm (ss_hot), +17.90 dBm (ss_cold) and +19.25 dBm (ff_hot), printed
+to the quarter dB below. At ff_hot +20 dBm settles in its eighth run, 1.78 dB
+above the loss at 0 dBm. The goal of +16 dBm holds at every corner, and no
+level at or below the printed figure runs away. At +16 dBm the sinking
+path holds ``vb`` at 1.133 V (tt), 1.198 V (ss_hot), 1.081 V (ss_cold) and
+1.241 V (ff_hot), with 0.29, 2.68, 0.38 and 0.49 uA rectified. Every figure
+of tt, ss_hot and ss_cold equals that of the run of 0267b30. The
+validation below at ss_hot puts the bench's 1 dB point there within about
+0.1 dB of the one found with every level iterated.
 
 Burst start
 -----------
@@ -294,8 +296,9 @@ instants, the change by the end, and the change still to come. The largest
 change must stay within 0.05 dB.
 
 The run recorded here is ``make p1db-validate`` on commit d6b3280, with the
-sinking path on ``vb`` and ant_l at the pin. Its long runs took 48 minutes
-and 94 core-minutes, so it stays outside CI::
+sinking path on ``vb`` and ant_l at the pin. The bench and the sweep with
+every level iterated took 20 minutes on one core, and the long runs 48
+minutes and 94 core-minutes, so it stays outside CI::
 
    make p1db-validate
 

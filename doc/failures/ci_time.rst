@@ -15,6 +15,9 @@ cf2ad0e    2 (taskset)    129         66 min system 50, current 27, p1db 19, rip
 18c0d1e    2 (taskset)    67.7        36 min system 17, current 15, p1db 15, ripple 6, flow 3
 82f8e9c    2 (taskset)    56.4        30 min p1db 12.5, system 11.3, current 10.8, ripple 4.4
 6c28984    2 (taskset)    90.7        48 min not sampled (sign-off's spec check 2467 s of wall time)
+ddde13d    2 (taskset)    101.5       54 min p1db 26.4, system 19.6, current 14.6, esd 9.2
+d6b3280    2 (taskset)    112.5       60 min p1db 35.2, system 22.4, current 16.6, ripple 9.2 (shared host)
+8c72004    2 (taskset)    103.5       55 min p1db 32.5, system 19.6, current 15.3, ripple 8.0
 ========== ============== =========== ====== =======================================
 
 The second run carried the drawn core, the settled P1dB and a current bench
@@ -65,3 +68,40 @@ whose processor reports 2.0 GHz. The difference points to the host rather
 than the circuit or the benches, and it leaves about 9 core-minutes of the
 budget on a host of that speed, so any bench added later has to be paid for
 within it.
+
+The run of ddde13d added the stress bench and the p1db sweep past +16 dBm
+to +20 dBm, and missed the budget by 1.5 core-minutes. The esd bench was
+the cheapest place to pay for it: its transient took the print step of
+0.1 ns as its step bound, so about three quarters of each case's points
+fell on the decay after 60 ns, where no figure peaks. A bound of 1 ns cut
+esd from 9.2 to 2.6 core-minutes with its figures within 5 mV (doc/esd.rst).
+The p1db bench then gained about 1.4 core-minutes at ff_hot, where +20 dBm
+now settles in eight runs (doc/failures/p1db_levels_above_16.rst).
+
+The run of d6b3280 shared the host with the two 1000 ns ngspice runs of
+``make p1db-validate``, pinned to four other cores, for nearly all of its
+hour. The system, current, ripple and detector benches, which it did not
+change, took 11 to 37% more than in the run of ddde13d (ripple 9.2 against
+6.7 core-minutes), so its 112.5 core-minutes measure the shared host, not
+the change; it printed the same figures as the run of 8c72004. The run of
+8c72004 had the host to itself.
+
+The run of 8c72004 still missed, at 103.5 core-minutes. Against the run of
+ddde13d, the esd bench fell by 6.6 core-minutes, but the benches that
+neither run changed did not take the same time: system 19.6 against 19.6,
+current 15.3 against 14.6, ripple 8.0 against 6.7, detector 4.3 against
+3.6, model 2.1 against 1.9. The p1db bench took 32.5 against 26.4, of
+which about 1.5 are the extra runs at ff_hot; its ss_cold corner, with the
+same twelve runs in both, took 512 against 403 seconds of wall time. The
+same work thus varies by up to a fifth between runs on this host, more
+than the margin left, so a cut of a few core-minutes does not hold the
+budget here.
+
+The largest single cost is the current bench at tt, about 13 core-minutes
+for one run: the synthesised sequencer, 2,114 kit transistors, is
+clocked through the whole wake-up, about 100 cycles, to reach TX, and
+each clock edge costs about 25 time points (the step restarts small at
+each breakpoint of the clock's ramps). Starting the sequencer in its TX
+state at transistor level, with the bias settled at the operating point,
+would leave a few cycles to simulate; the power-down work reworks this
+bench, and the cut belongs with it. The row stays in signoff/pending.

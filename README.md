@@ -25,7 +25,7 @@ The switch is built from sg13_hv_nmos stacks on the grounded substrate. No negat
 
 ## Results
 
-Every figure below comes from `bash .ci/run` in a fresh clone of commit ddde13d, run on two cores (`taskset -c 0,1`) with an empty HOME, with its `signoff run` on all three configurations, `make esd` and `make stress-all`. The switch core is its drawn and extracted layout (capacitance only) and ant_l is the drawn coil, simulated through its EM-derived subcircuit, in every RF bench. The drivers, the bias, the detector and the sequencer stay schematic, which is why signoff's own table tags the rows "schematic". The RF, P1dB and ripple rows ran at all four corners, the system bench at every corner with VDD33 at 3.0 and 3.6 V, and the detector threshold over 20 fixed-seed mismatch samples at tt. signoff/ant_l.toml, signoff/sw_core.toml and signoff/wanswitch.toml all ended SIGNOFF PASS, the goal of +16 dBm on the settled P1dB held, and all five planted faults (fault_coil in ant_l.toml, fault_layout in sw_core.toml, fault_circuit, fault_circuit_model and fault_logic) were caught. The power-down current is a stretch row, which gates nothing, and stays missed.
+Every figure below comes from `bash .ci/run` in a fresh clone of commit 8c72004, run on two cores (`taskset -c 0,1`) with an empty HOME, with its `signoff run` on all three configurations, `make esd` and `make stress-all`. The switch core is its drawn and extracted layout (capacitance only) and ant_l is the drawn coil, simulated through its EM-derived subcircuit, in every RF bench. The drivers, the bias, the detector and the sequencer stay schematic, which is why signoff's own table tags the rows "schematic". The RF, P1dB and ripple rows ran at all four corners, the system bench at every corner with VDD33 at 3.0 and 3.6 V, and the detector threshold over 20 fixed-seed mismatch samples at tt. signoff/ant_l.toml, signoff/sw_core.toml and signoff/wanswitch.toml all ended SIGNOFF PASS, the goal of +16 dBm on the settled P1dB held, and all five planted faults (fault_coil in ant_l.toml, fault_layout in sw_core.toml, fault_circuit, fault_circuit_model and fault_logic) were caught. The power-down current is a stretch row, which gates nothing, and stays missed.
 
 | figure | limit | worst | corner | view |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ Every figure below comes from `bash .ci/run` in a fresh clone of commit ddde13d,
 | insertion loss ANT to RX, worst in band | 1.8 dB max | 1.52 dB | ss_hot | extracted core, drawn coil |
 | isolation to the off throw, worst in band, both modes | 25 dB min | 43.9 dB | ss_hot | extracted core, drawn coil |
 | antenna S11, worst in band, both modes | -10 dB max | -15.5 dB | ss_cold | extracted core, drawn coil |
-| TX input P1dB at 2.441 GHz, settled bias (goal +16 dBm) | +12 dBm min | +16.5 dBm (1 dB point at +16.72 dBm); +17.75 at ss_cold, +18.5 at tt, above +19 at ff_hot | ss_hot | extracted core, drawn coil |
+| TX input P1dB at 2.441 GHz, settled bias (goal +16 dBm) | +12 dBm min | +16.5 dBm (1 dB point at +16.72 dBm); +17.75 at ss_cold, +18.5 at tt, +19.25 at ff_hot | ss_hot | extracted core, drawn coil |
 | burst-start droop at +16 dBm (settled less stepped loss), no limit | | 0.27 dB | ss_hot | extracted core, drawn coil |
 | worst gate voltage of a core device, +16 dBm into 50 ohm, settled (own row) | 3.3 V max | 2.72 V | ss_hot | extracted core, drawn coil |
 | ripple sideband, 20 mV at 10 MHz on VDD33 | -60 dBc max | -79.1 dBc | ss_hot | extracted core, drawn coil |
@@ -54,31 +54,29 @@ Every figure below comes from `bash .ci/run` in a fresh clone of commit ddde13d,
 | setup slack, 5% derate, 32 MHz | 0 ns min | 2.99 ns | slow | routed sequencer |
 | hold slack, 5% derate | 0 ns min | 0.12 ns | fast | routed sequencer |
 
-The same run printed these figures, which no row judges: S22 of the throw in use -11.7 dB at worst (ss_hot); at the start of a +16 dBm burst into a 3:1 mismatch at four phases a worst gate voltage of 2.81 to 3.09 V over the corners, within 3.3 V at +16 dBm at every corner (doc/stress.rst); through precharge and wake at most 78 nA in the sinking path on vb (ff_hot, the startup bench's `sink_na`); and under a 2 kV human-body strike on ANT at most 8.2 V at the pin, 5.2 V across a MIM and 5.8 V from a gate to its source or drain (doc/esd.rst). The power-down current is almost all leakage of the sequencer's kit cells on VDD12 at 85 C (1632 nA), see doc/failures/seq_leakage_ff_hot.rst. At ff_hot the p1db bench prints +19 dBm as a lower bound, because +20 dBm did not settle, which stands in signoff/pending. The open items, with their reasons, are in signoff/pending.
+The same run printed these figures, which no row judges: S22 of the throw in use -11.7 dB at worst (ss_hot); at the start of a +16 dBm burst into a 3:1 mismatch at four phases a worst gate voltage of 2.81 to 3.09 V over the corners, within 3.3 V at +16 dBm at every corner (doc/stress.rst); through precharge and wake at most 78 nA in the sinking path on vb (ff_hot, the startup bench's `sink_na`); and under a 2 kV human-body strike on ANT at most 8.2 V at the pin, 5.2 V across a MIM and 5.8 V from a gate to its source or drain (doc/esd.rst). The power-down current is almost all leakage of the sequencer's kit cells on VDD12 at 85 C (1632 nA), see doc/failures/seq_leakage_ff_hot.rst. The open items, with their reasons, are in signoff/pending.
 
 ### CI time
 
-The fresh-clone run of ddde13d took 54 minutes on two cores and 101.5 core-minutes (user and system time of the whole `.ci/run`) on a host whose processor reports 2.0 GHz, over the 100 core-minutes that CI allows; this stands in signoff/pending. Sampled from /proc every 2 s in that run: p1db 26.4, system 19.6, current 14.6, esd 9.2, ripple 6.7, detector 3.6, stress about 2.7 (its ngspice processes, which the sampling left unlabelled), startup 2.5, model 1.9, faults 1.0, sp_tx and sp_rx 1.1, the sign-off of ant_l and sw_core 1.2; the flow is not sampled. The table below is the earlier run of 82f8e9c on a faster host.
+The fresh-clone run of 8c72004 took 55 minutes on two cores and 103.5 core-minutes (user and system time of the whole `.ci/run`) on a host whose processor reports 2.0 GHz, over the 100 core-minutes that CI allows; this stands in signoff/pending. The same work varied by up to a fifth between runs on this host (the ripple bench took 6.7 core-minutes in the run of ddde13d and 8.0 in this one), and doc/failures/ci_time.rst gives the runs and the cut that is left. Sampled from /proc every 2 s in the run of 8c72004:
 
 | bench | runs | core-minutes |
 |---|---|---|
-| p1db | 4 | 12.5 |
-| system | 12 | 11.3 |
-| current | 2 (to TX at tt, power-down only at ff_hot) | 10.8 |
-| ripple | 4 | 4.4 |
-| stress | 4 | not yet measured in a fresh-clone run; 1.09 at ss_hot alone (`make stress` at ac69f88) |
-| esd (`make esd`, four strikes a corner) | 4 | 3.8 |
-| flow | 1 | about 3 (2.6 to 3.6 alone, not sampled) |
-| detector | 20 | 2.1 |
-| startup | 8 | 1.4 |
-| model | 4 | 1.2 |
-| sp_tx, sp_rx | 8 | 0.6 |
-| fault_circuit, fault_circuit_model (sp_tx at four corners each) | 8 | 0.5 |
-| coil, logic, fault_coil, fault_logic, fault_layout, core | | under 0.1 |
-| build, venv, pytest and the rest | | about 4.8 |
-| whole `.ci/run` | | 56.4 |
-
-A later fresh-clone run of 6c28984, which changes only documents and the datasheet generator, printed the same figures and verdicts on a slower host, also on two cores, in 48 minutes and 90.7 core-minutes. Per-bench times were not sampled in that run. The earlier runs and what changed between them are in doc/failures/ci_time.rst.
+| p1db | 4 | 32.5 |
+| system | 12 | 19.6 |
+| current | 2 (to TX at tt, power-down only at ff_hot) | 15.3 |
+| ripple | 4 | 8.0 |
+| detector | 20 | 4.3 |
+| stress (`make stress-all`) | 4 | 3.0 |
+| startup | 8 | 2.6 |
+| esd (`make esd`, four strikes a corner) | 4 | 2.6 |
+| model | 4 | 2.1 |
+| fault_circuit, fault_circuit_model (sp_tx at four corners each) | 8 | 1.0 |
+| sp_tx, sp_rx | 8 | 0.8 |
+| sign-off of ant_l and sw_core, with fault_coil and fault_layout | | 1.0 |
+| pytest, layout scripts and other sampled processes | | 1.6 |
+| flow, build, venv and processes too short to sample | | 9.0 (whole less sampled) |
+| whole `.ci/run` | | 103.5 |
 
 ## Set-up
 
@@ -103,7 +101,7 @@ The tests alone, once the build exists:
 | `make build` | netlists, layout, the d_cosim library of the sequencer and its gate-level netlist |
 | `make sp CORNER=ss_hot MODE=tx VIEW=ext` | runs the .sp bench and prints insertion loss, isolation, S11 and the S22 of the throw in use at 2.402, 2.441 and 2.480 GHz, tagged with the view (`sch` or `ext`) |
 | `make p1db MODE=tx CORNER=tt VIEW=ext` | settled TX compression at 2.441 GHz: levels 2 dB apart to +16 dBm and 1 dB apart above it, each in its settled bias state, up to the 1 dB point or +20 dBm; the 1 dB point to a quarter dB and the burst-start droop at +12, +14 and +16 dBm |
-| `make p1db-validate` | the settled P1dB at ss_hot against every level iterated and 1000 ns direct runs, outside CI (about 42 core-minutes) |
+| `make p1db-validate` | the settled P1dB at ss_hot against every level iterated and 1000 ns direct runs, outside CI (about 114 core-minutes: 20 for the bench and every level iterated, 94 for the two long runs, two at a time) |
 | `make ripple CORNER=tt` | puts 20 mV peak at 10 MHz on each supply under a 0 dBm carrier and prints the sidebands |
 | `make stress-all` | the stress bench at every corner into build/stress, which `make test` runs after the esd bench |
 | `make stress CORNER=ss_hot` | worst gate-drain, gate-source and drain-source voltage of every core device at the start of a +16 dBm burst into TX, ANT into 50 ohm and into a 3:1 mismatch at four phases, and the level that the worst phase survives; the settled 50 ohm case is printed by the p1db bench (doc/stress.rst) |
