@@ -52,3 +52,6 @@ quarter dB below. A level above +16 dBm now gets eight runs, as one at or
 below it does. The floor binds at no other level of the runs of ddde13d at
 tt, ss_hot and ss_cold, read from their logs, and the extra runs cost
 about 1.4 core-minutes at ff_hot (9.0 against 7.6 minutes alone).
+The fresh-clone run of 8c72004 printed the same at ff_hot (+20 dBm settled
+in eight runs, +19.25 dBm printed), and the same figures as before at tt,
+ss_hot and ss_cold.
