@@ -49,8 +49,11 @@ From ``bash .ci/run`` in a fresh clone of commit 8c72004 (build/esd), on the
 core with the balancing capacitors across the upper shunt devices and the
 sinking path on ``vb``, with the 1 ns step bound. Against the run of
 ddde13d, with the 0.1 ns bound on the same circuit, the voltages moved by
-at most 5 mV, and the time above 3.3 V by 0.1 ns at ff_hot. The time is
-the longest of the four cases:
+at most 5 mV; the time above 3.3 V of the longest case is the same in
+both, and that of one case at ff_hot fell from 0.6 to 0.5 ns. The table
+before gave 0.5 ns at tt and 0.7 ns at ff_hot from an earlier run; the
+run of ddde13d read 0.4 and 0.6 ns there. The time is the longest of the
+four cases:
 
 ======= ======= ============ ===================== ==================
 corner  pin V   across a MIM gate to source or     worst gate above

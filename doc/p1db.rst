@@ -295,10 +295,14 @@ For each long run it reports the loss over the last four cycles before 20
 instants, the change by the end, and the change still to come. The largest
 change must stay within 0.05 dB.
 
-The run recorded here is ``make p1db-validate`` on commit d6b3280, with the
-sinking path on ``vb`` and ant_l at the pin. The bench and the sweep with
-every level iterated took 20 minutes on one core, and the long runs 48
-minutes and 94 core-minutes, so it stays outside CI::
+The run recorded here has the sinking path on ``vb`` and ant_l at the pin.
+The bench and the sweep with every level iterated come from ``make
+p1db-validate`` on commit f0e87bf and took 20 minutes on one core; its
+drift step then stopped on its earlier default levels, which asked for a
+level that the bench had not iterated. The long runs come from ``python -m
+wanswitch.drift build/p1db_validate/spec/p1db/ss_hot 1000`` on the code of
+commit d6b3280 and took 48 minutes and 94 core-minutes. So it stays
+outside CI::
 
    make p1db-validate
 
@@ -347,7 +351,7 @@ level       loss at the  loss after    ``vb`` at    ``vb`` after change once set
 
 The loss falls over both runs, so the bench's settled loss is the higher
 one and its P1dB the lower. The drift decays within the run: at +17 dBm
-its rate falls from -0.022 to -0.010 dB/us between the third and the last
+its rate falls from -0.024 to -0.010 dB/us between the third and the last
 quarter, a time constant of 0.3 us (0.8 us at +16 dBm), and what is still
 to come is that last rate times the time constant. The first reading of
 the run took the time constant of the slow capacitance against the bias

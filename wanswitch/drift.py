@@ -112,7 +112,7 @@ def remaining(rows, origin, per_amp):
         return float(after * tau), after, float(tau)
     half = [row for row in rows if row["ns"] >= rows[-1]["ns"] / 2]
     seconds = np.array([row["ns"] for row in half]) * 1e-9
-    loss_rate = np.polyfit(seconds, [row["loss"] for row in half], 1)[0]
+    loss_rate, _ = rate(half)
     vb_rate = np.polyfit(seconds, [row["vb"] for row in half], 1)[0]
     rectified = float(np.mean([row["rectified"] for row in half]))
     network = (float(np.mean([row["vb"] for row in half])) - origin["vb"]) / per_amp["vb"]

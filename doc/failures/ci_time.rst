@@ -97,7 +97,7 @@ same work thus varies by up to a fifth between runs on this host, more
 than the margin left, so a cut of a few core-minutes does not hold the
 budget here.
 
-The largest single cost is the current bench at tt, about 13 core-minutes
+The largest single cost is the current bench at tt, about 14 core-minutes
 for one run: the synthesised sequencer, 2,114 kit transistors, is
 clocked through the whole wake-up, about 100 cycles, to reach TX, and
 each clock edge costs about 25 time points (the step restarts small at
