@@ -211,3 +211,9 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - The series string keeps its 20 units; the sinking path stiffens ``vb`` only above its settled value and draws 0.02 to 0.08 uA more from the string.
      - detector (20 samples at tt), lever table in doc/p1db.rst (threshold at ss_hot 87.59% before, 87.75% after)
      - met: 86.3 to 88.7% over 20 samples at tt (fresh-clone run of ddde13d), against 86.3 to 88.8% without the sinking path (fresh-clone run of 82f8e9c)
+   * - D1
+     - With VDD33 absent at PD release the precharge does nothing, and at the slow corners ready comes after WAKE's 2048 cycles, which ends in FAIL.
+     - moderate
+     - The datasheet requires both supplies in range before PD falls.
+     - datasheet
+     - documented

@@ -56,7 +56,8 @@ samples, so a single early comparator decision is not taken as ready. The
 mode applied on entry to ON is the synchronised ``mode`` of that cycle, and
 it is held in the ``tx_on`` flip-flop for as long as ON lasts.
 
-FAIL is entered only when the detector never reports ready. The bias is
+FAIL is entered when the detector does not report ready within 2048 cycles
+of WAKE, as happens when VDD33 is absent at PD release. The bias is
 switched off there, and the sequencer waits for the controller to raise
 ``pd`` (after which a fall of ``pd`` starts a new precharge) or to reset it.
 
@@ -315,19 +316,23 @@ choice of settings are in the note on the current bench's run time.
      - 1.04 uA
      - 2.95 uA
    * - ``pd_na`` (row ``ipd``, at most 100 nA at ff_hot, stretch)
-     - 38.6 nA
+     - not given
      - 1661 nA
    * - of which VDD33
-     - 7.2 nA
+     - not given
      - 20.2 nA
    * - of which the analog macro's VDD12
-     - 0.2 nA
+     - not given
      - 8.4 nA
    * - of which the sequencer
-     - 31.2 nA
+     - not given
      - 1632 nA
 
+At tt the power-down figure is not given, because the current bench's time
+step does not resolve the sequencer's current at the clock edges, which is a
+large share of it there.
+
 In ON the sequencer's current is the clock gate latch and the stop gate,
-both still clocked, plus leakage. In power-down every share is leakage, and
-at ff_hot the sequencer's kit cells draw 98% of it, so ``ipd`` is missed
+both still clocked, plus leakage. In power-down at ff_hot every share is
+leakage, and the sequencer's kit cells draw 98% of it, so ``ipd`` is missed
 (see the note on sequencer leakage at ff_hot).

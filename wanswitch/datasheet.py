@@ -419,6 +419,10 @@ def write(run):
             ("CLK (MHz)", "", "32", ""),
             ("band (GHz)", "2.400", "", "2.4835"),
         )),
+        "VDD33 and VDD12 must both be within their ranges before PD falls. PD released while VDD33 "
+        "is absent fails: the precharge has no effect, and the sequencer can reach FAIL before the "
+        "detector reports ready.",
+        "",
         "The characteristics below hold at the corners tt (3.3 V, 1.2 V, 27 C), ss_hot (3.0 V, "
         "1.08 V, 85 C), ss_cold (3.0 V, 1.08 V, -20 C) and ff_hot (3.6 V, 1.32 V, 85 C), with the "
         "slow and fast corners at worst and best passives. A place such as \"tt vdd=3.6\" is a run "
@@ -499,13 +503,13 @@ def write(run):
         table(("state", "corner", "total", "VDD33", "VDD12 of the analog blocks", "sequencer"), (
             ("TX, READY high (uA)", "tt", share("tt", "active_ua"), share("tt", "on_vdd33_ua"),
              share("tt", "on_vdd12_ua"), share("tt", "on_seq_ua")),
-            ("power-down, CLK running (nA)", "tt", share("tt", "pd_na"), share("tt", "pd_vdd33_na"),
-             share("tt", "pd_vdd12_na"), share("tt", "pd_seq_na")),
             ("power-down, CLK running (nA)", "ff_hot", share("ff_hot", "pd_na"), share("ff_hot", "pd_vdd33_na"),
              share("ff_hot", "pd_vdd12_na"), share("ff_hot", "pd_seq_na")),
         )),
         "RX draws the same as TX. The wake-up, break and power-down states last a few microseconds "
-        "and are not characterised.",
+        "and are not characterised. At tt the power-down figure is not given, because the current "
+        "bench's time step does not resolve the sequencer's current at the clock edges, which is a "
+        "large share of it there.",
         "",
         "Sequencer",
         "---------",

@@ -6,8 +6,10 @@ In power-down at ff_hot (85 C, VDD12 1.32 V) the gate-level sequencer draws
 VDD12, so ``pd_na`` is 1661 nA, about 16 times the 100 nA stretch row
 (``ipd``). The sequencer's share is leakage of the 2114 lv transistors of
 the kit cells, with the clock held off the gate latch and no node toggling.
-At tt the same cells draw 31 nA, close to the 31 nA that the kit's typical
-Liberty gives as the sum of their ``cell_leakage_power`` at 25 C.
+The kit's typical Liberty gives 31 nA for the same cells at 25 C, as the
+sum of their ``cell_leakage_power``. The current bench gives no power-down
+figure at tt, because its time step does not resolve the clock edges there
+(see doc/sequencer.rst).
 
 A scratch copy of the bench with a 0 V probe in each block's supplies
 (power-down only, ff_hot) split the analog share as follows.
@@ -25,5 +27,5 @@ The architecture's power-down budget (header off, detector off, clock
 blocked) has no term for the sequencer's leakage, so the row cannot be met
 without a change there, for example a switched VDD12 for the part of the
 sequencer that need not stay alive in OFF. No change was made, and the row
-stays missed. Runs: ``signoff sim signoff/wanswitch.toml current --corner
-ff_hot`` and ``--corner tt``, schematic.
+stays missed. Run: ``signoff sim signoff/wanswitch.toml current --corner
+ff_hot``, schematic.
