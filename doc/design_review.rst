@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand. A second reading of the plan added cases S1 to S3. The first whole circuit was then read again with its benches rerun at single corners, which gave cases L1 to L8. The second landing, with the core drawn, was read the same way and its README commands were tried from a fresh clone, which gave cases N1 to N9, and a reading of the plan that followed gave M1 to M5 (M1 concerns power-down and stands with that work). The third landing, with the antenna node drawn, gave P1 to P3, and the reading of its plan Q1 to Q5 (Q4 and Q5 concern the drawing of the remaining blocks and stand with that work). N3, N4, M2, M3, P1, Q1 and Q2 concern large signals and are answered by the sinking path on ``vb``, the balanced shunt stacks and the stress bench. Every finding below changed the plan or the circuit, and no limit of the specification was eased. The last column gives the status of the current circuit.
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand. A second reading of the plan added cases S1 to S3. The first whole circuit was then read again with its benches rerun at single corners, which gave cases L1 to L8. The second landing, with the core drawn, was read the same way and its README commands were tried from a fresh clone, which gave cases N1 to N9, and a reading of the plan that followed gave M1 to M5 (M1 concerns power-down and stands with that work). The third landing, with the antenna node drawn, gave P1 to P3, and the reading of its plan Q1 to Q5 (Q4 and Q5 concern the drawing of the remaining blocks and stand with that work). N3, N4, M2, M3, P1, Q1 and Q2 concern large signals and are answered by the sinking path on ``vb``, the balanced shunt stacks and the stress bench. Every finding below changed the plan, the circuit or the datasheet, and no limit of the specification was eased. The last column gives the status of the current circuit.
 
 .. list-table::
    :header-rows: 1

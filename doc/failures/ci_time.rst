@@ -96,7 +96,7 @@ same twelve runs in both, took 512 against 403 seconds of wall time. The
 same work thus varies by up to a fifth between runs on this host, more
 than the margin left, so a cut of a few core-minutes does not hold the
 budget here. The fresh-clone run of 9edaf7a, with the same work and the
-same figures, took 46.1 core-minutes on two cores of a host whose
+same datasheet figures, took 46.1 core-minutes on two cores of a host whose
 processor reports 2.6 GHz.
 
 The largest single cost is the current bench at tt, about 14 core-minutes

@@ -8,8 +8,7 @@ VDD12, so ``pd_na`` is 1661 nA, about 16 times the 100 nA stretch row
 the kit cells, with the clock held off the gate latch and no node toggling.
 The kit's typical Liberty gives 31 nA for the same cells at 25 C, as the
 sum of their ``cell_leakage_power``. The current bench gives no power-down
-figure at tt, because its time step does not resolve the clock edges there
-(see doc/sequencer.rst).
+figure at tt (see doc/sequencer.rst).
 
 A scratch copy of the bench with a 0 V probe in each block's supplies
 (power-down only, ff_hot) split the analog share as follows.
